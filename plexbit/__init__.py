@@ -1,0 +1,1 @@
+"""Plexbit: dense storage cells for IHP SG13G2."""
