@@ -15,7 +15,7 @@ import klayout.db as db
 
 from plexbit import kit
 from plexbit import spice
-from plexbit.frame import Frame, dbu, layer_index, um
+from plexbit.frame import DBU, Frame, dbu, layer_index, um
 
 ROWS = ("nb", "pb", "pt", "nt")
 KIND = {"nb": "n", "pb": "p", "pt": "p", "nt": "n"}
@@ -56,7 +56,7 @@ class Cell:
         self.R = self.frame.rules
         self.width = sites * self.frame.site
         self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
         self.rows = {}
         self.columns = {}
@@ -374,8 +374,9 @@ class Cell:
             box = box + landing
         area = self.R["M1.d"] / self.layout.dbu ** 2
         if box.area() < area:
-            grow = -(-int(area / box.width() - box.height()) // 10) * 5
-            box = box.enlarged(0, grow)
+            step = 2 * dbu(kit.manufacturing_grid())
+            missing = area / box.width() - box.height()
+            box = box.enlarged(0, -(-int(missing) // step) * step // 2)
         return self.box("Metal1.drawing", box.left, box.bottom, box.right, box.top)
 
     def join(self, first, second):

@@ -140,3 +140,11 @@ def pin_width(cell="sg13g2_inv_1", pin="Y"):
     if not widths:
         raise KitError(f"pin {pin} of {cell} has no RECT")
     return round(min(widths), 3)
+
+
+@functools.cache
+def manufacturing_grid():
+    match = re.search(r"MANUFACTURINGGRID\s+([\d.]+)", tech_lef().read_text())
+    if not match:
+        raise KitError("the tech LEF has no MANUFACTURINGGRID")
+    return float(match.group(1))

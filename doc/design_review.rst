@@ -1,0 +1,192 @@
+=============
+Design review
+=============
+
+Plexbit is a library of dense storage cells for small register files and latch arrays in 1.2 V
+IHP SG13G2 blocks. The cells are double-height and sit in pairs of kit rows, and their
+layouts are drawn by klayout.db code from a table of the kit rule values (``rules/sg13g2.toml``).
+The ``signoff`` command judges every view against the locked limits, and no release is cut while
+``signoff/pending`` still holds a row.
+
+The plan for the first release (px_bit_1, px_wld_2 and px_rdrv_1, routed in an 8 by 8 register
+file) has been read for faults twice. Cases D1 to D12 come from the first reading. Most of them
+were found by reading the plan and by hand calculation, D11 by a test cell routed in a block and
+D12 by a kit-only array taken through the flow. S1 and S2 come from the second reading and were
+found from the plan alone. Nothing has been simulated for them yet, because neither px_bit_1
+nor the study benches exist.
+
+Findings
+========
+
+Each fix below is part of the plan. Where the test that covers a case is not written yet, the
+last column gives the key of the row in ``signoff/pending`` that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the bit (4 sites) and its read driver (3 sites) as separate cells, and the shared cells
+       of a word spread over its eight bits, a bit takes 39.0 µm², which is 0.87 of the smallest
+       array that kit cells can make (AND-OR read path). The first plan hid this by comparing
+       against a mux-tree array with a goal formula that left the shared cells out.
+     - high
+     - Area is quoted against two kit-only arrays, the same array built from kit cells and the
+       smallest kit array. An area budget table replaces the goal formula, and px_bitr_1 (read
+       port inside, 4 sites, 0.63 of the smallest kit array) is the first cell of the core set.
+     - Pending as ``plexbit:spec:array_area_vs_kit`` and ``scope:array:rf8x8_routed``. The
+       array_area bench and both array_area rows are not built yet.
+   * - D2
+     - The hold test toggled D at 400 MHz for the whole 10 µs. One microsecond of such a run took
+       12.5 s, and the 52 hold runs of the library bit and about 300 of the study would have
+       taken hours in CI.
+     - high
+     - D is held at the opposite level for the 10 µs (about 0.7 s a run) and toggles only for the
+       16 cycles after it. One deck holds a 0-storing and a 1-storing instance.
+     - Pending as ``plexbit:spec:bit_hold_mismatch`` and ``scope:study:latches``. The bit_hold and
+       survival benches are not built, and their time in CI will be measured once they are.
+   * - D3
+     - All rows of the study configuration were stretch rows. Signoff fails a configuration of
+       kind analog without a binding row, so the study could never leave the pending list and no
+       release could be cut.
+     - high
+     - A binding row (survivors) asks for at least one surviving candidate at each corner. It is
+       in the locked study limits, ``signoff/study.limits.toml``.
+     - Pending as ``scope:study:latches``. The study configuration ``signoff/study.toml`` is not
+       written yet.
+   * - D4
+     - sg13g2_lgcp_1 samples its enable at the rising clock edge, but WDATA was launched at that
+       edge and reached D only during the high phase. The data of one cycle was then written into
+       the word addressed in the cycle before.
+     - medium
+     - Kit flip-flops capture WDATA at the rising edge, and the clock gates capture WE and the
+       decoded WADDR at the same edge.
+     - Pending as ``scope:array:rf8x8_routed``. The test is a gate-level write-then-read of each
+       array in Icarus, before and after routing, with WDATA and WADDR changing in each cycle.
+   * - D5
+     - With a word count that is not a power of two (6 words, say), read addresses 6 and 7 enable
+       no driver. The bitline then floats and drifts to mid-rail at ss within tens of
+       microseconds.
+     - medium
+     - ``plexbit array`` refuses any word count that is not a power of two, with a message that
+       says why.
+     - Pending as ``scope:array:rf8x8_routed``. The array generator and its test that a 6-word
+       array is refused are not written.
+   * - D6
+     - About 45 rules (Gat.c, Cnt.f, M1.c1 and V1.c1 among them) are checked only by the maximal
+       deck of the kit, and some (M2.c1, for example) have no key in the JSON of the main deck.
+       The first rule-table test would have skipped them without a message.
+     - medium
+     - Each value is held to the deck that checks it. That is the JSON where the main deck reads
+       the key and the rule message of the maximal deck otherwise. A rule found in neither deck is
+       an error.
+     - ``tests/test_rules.py`` holds each value of ``rules/sg13g2.toml`` to its deck. It fails,
+       naming the rule, on a rule in neither deck, a rule missing from the table, a garbled value
+       and a value 0.005 µm off.
+   * - D7
+     - The flow gave each of the 64 tied RESET_B pins of the kit reference array a separate
+       sg13g2_tiehi. The extra ties made the reference 17% larger, and a true area ratio of 0.85
+       would have read as 0.73.
+     - medium
+     - SKIP_REPAIR_TIE_FANOUT is set in each flow. The reference uses one shared tie, and that
+       tie is counted in its area.
+     - Pending as ``scope:array:kit_reference``. A count of the tie cells in the reference
+       netlist belongs to it.
+   * - D8
+     - The kit latch spends about 23 fJ a cycle in its internal clock inverters, while the
+       wordline charge of the bit came from the bench sources and was not counted. The energy
+       ratio read about 0.05 against a true 0.2, the energy, leakage and delay rows against the
+       kit could not fail, and the energy limit of the sizing loop would not have bound.
+     - medium
+     - These rows are taken on a word slice, one px_wld_2 with eight px_bit_1 against eight
+       sg13g2_dlhq_1. All inputs are driven through kit buffers, and the energy is summed over all
+       supplies, drivers included.
+     - Pending as ``plexbit:spec:word_energy_vs_kit``. The word_slice bench is not built. It will
+       come with a hand calculation of the CV² energy of one slice.
+   * - D9
+     - The search for the highest routable utilisation moved in steps of 5%, which blurs the
+       routed area ratio by about 7%.
+     - medium
+     - The search ends with a bisection to 1%. Its result is committed, and CI routes each block
+       at that utilisation.
+     - Pending as ``scope:array:rf8x8_routed``. The target ``make array-utilisation`` is not
+       written.
+   * - D10
+     - The stock ORFS track file puts Metal2 tracks 0.42 µm apart in x, which does not match the
+       0.48 µm site pitch. Pins on the site grid would sit off the router tracks in most
+       placements.
+     - medium
+     - The block gets a dedicated track file, 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5.
+       Pins are Metal1 strips, as in the kit cells.
+     - Partly covered. The generator places each pin strip on the nearest Metal2 track, wide
+       enough for a Via1 to land there, and ``tests/test_draw.py`` tests this. The track file of
+       the block and the routed block are pending as ``plexbit:routed``.
+   * - D11
+     - Where a power strap crosses a row, the grid drops a via stack onto the Metal1 rail, and
+       its Metal2 landing shorts any cell Metal2 there. A test cell with a Metal2 jumper over its
+       VDD rail, routed under Metal4 straps, failed block LVS with VDD shorted to the jumper.
+     - high
+     - No Metal2 or higher metal is drawn within 0.6 µm of the centre line of a rail. The two
+       halves of a cell are joined by poly across the VDD rail.
+     - The keep-out tests in ``tests/test_frame.py`` place Metal2 just inside and just outside
+       the keep-out, and the shape inside must be refused. px_wld_2 joins its halves by a poly
+       column across the VDD rail and has no Metal2. LVS of the routed block is pending as
+       ``plexbit:routed``.
+   * - D12
+     - The ORFS floorplan step runs eliminate_dead_logic, which takes only one three-state driver
+       of a net as its driver and removes the logic behind the others. A kit-only 8x8 array with
+       one sg13g2_einvn_2 a bit lost 139 instances (56 latches, their drivers and seven words of
+       decode) with one line in the log, and it still routed clean.
+     - high
+     - A PRE_FLOORPLAN_TCL script sets dont_touch on each instance with a three-state output.
+     - Pending as ``scope:array:rf8x8_routed``. It holds a test of the routed instance count
+       against the generated netlist and the gate-level write-then-read test after routing.
+   * - S1
+     - QB of px_bit_1 is both its output pin and the node that drives its feedback, and under a
+       heavy QB load the storage node flips quickly while QB falls slowly. If WL closes while QB
+       still holds the old value, the feedback writes that value back, and setup and minimum
+       pulse width tables indexed only by data and enable slew at a light QB load would let
+       static timing pass that lost write.
+     - high
+     - Setup and minimum pulse width of px_bit_1 are measured with QB at its largest
+       characterised load, and that load is published as the max_capacitance of QB. A
+       measurement point passes only if the stored state is correct after WL closes.
+     - Pending as ``plexbit:arcs:px_bit_1/qb_load_write``. It is not built, because px_bit_1 does
+       not exist yet.
+   * - S2
+     - The mismatch samples of the candidate study ran only the hold test, which can start from
+       initial conditions. A latch whose single NMOS pass device cannot write a 1 under mismatch
+       (lvff at ss and 1.08 V, for example) would pass all samples and could be chosen as
+       px_bit_1.
+     - high
+     - Each mismatch sample first writes each value over its opposite through sg13g2_buf_1 with
+       a 400 MHz WL pulse and then runs the hold test. The samples run at ss as well as at tt.
+     - Pending as ``study:spec:write_under_mismatch``. It is not built, because the study benches
+       do not exist yet.
+
+Notes that were not faults
+==========================
+
+A few points came up in the first reading that needed no fix. They are easy to get
+wrong, and we keep them here.
+
+The first plan gave 1 fF for the Z pin of sg13g2_einvn_2. That number is the min_capacitance of
+the pin, and the kit states 6.0 fF as its capacitance.
+
+Where a poly column crosses the VDD rail, the n+ tap is broken and the tap contacts near the
+crossing are lost. Each cell must still keep at least one contact of each tap kind.
+
+sg13g2_lgcp_1 is marked dont_use for synthesis only. The array instantiates it by name, and ORFS
+maps clock gates onto it as well.
+
+A planted fault whose patch edits a cell plan must redraw the GDS in its build step, or the fault
+run checks the old layout. A pin swap moves the labels and leaves the metal where it is.
+
+A terminal keeps a single contact only while its diffusion is narrower than 0.64 µm. If a later
+resize widens the feedback transistor of px_bit_1 past that, the terminal gets a second contact
+and the feedback_contact_removed fault stops meaning what it says, which the fault run will show.

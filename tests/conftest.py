@@ -1,0 +1,14 @@
+import pytest
+
+from plexbit import draw
+from plexbit.frame import Frame
+
+
+@pytest.fixture(scope="session")
+def frame():
+    return Frame()
+
+
+@pytest.fixture(scope="session")
+def wld(frame):
+    return draw.build("px_wld_2", frame=frame)

@@ -1,0 +1,141 @@
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from plexbit import draw
+from plexbit.frame import dbu, layer_index, rail_keepout_faults
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def shapes(cell, name):
+    return [s for s in cell.top.shapes(layer_index(cell.layout, name)).each()]
+
+
+def test_wld_outline(wld, frame):
+    assert wld.width == 4 * frame.site
+    boundary = [s.bbox() for s in shapes(wld, "prBoundary.boundary")]
+    assert boundary == [db.Box(0, 0, wld.width, frame.height)]
+
+
+def test_wld_bridge_crosses_vdd(wld, frame):
+    assert len(wld.vdd_breaks) == 1
+    x = wld.columns["b"]
+    poly = [s.bbox() for s in shapes(wld, "GatPoly.drawing")]
+    assert any(b.left < x < b.right and b.bottom < frame.row < b.top for b in poly)
+
+
+def test_wld_labels(wld):
+    labels = {s.text_string for s in shapes(wld, "Metal1.text")}
+    assert labels == {"A", "WL", "WL_B", "VDD", "VSS"}
+
+
+def test_wld_pins_land_a_via_on_a_track(wld, frame):
+    half_x = dbu(0.19) // 2 + dbu(0.01)
+    half_y = dbu(0.19) // 2 + dbu(0.05)
+    for net in ("A", "WL", "WL_B"):
+        pins = db.Region([b for b in wld.pins[net]])
+        found = False
+        for box in wld.pins[net]:
+            track = -(-box.left // frame.track_x) * frame.track_x
+            while track <= box.right and not found:
+                y = -(-box.bottom // frame.track_y) * frame.track_y
+                while y <= box.top and not found:
+                    landing = db.Region(db.Box(track - half_x, y - half_y, track + half_x, y + half_y))
+                    found = (landing - pins).is_empty()
+                    y += frame.track_y
+                track += frame.track_x
+        assert found, f"{net} has no Via1 landing on a Metal2 track"
+
+
+def test_wld_keeps_upper_metal_off_rails(wld, frame):
+    assert rail_keepout_faults(wld.layout, wld.top, frame) == []
+
+
+def test_metal2_route_near_rail_is_caught(frame):
+    cell = draw.build("px_wld_2", frame=frame)
+    cell.metal2(2, 7, 9)
+    faults = rail_keepout_faults(cell.layout, cell.top, frame)
+    assert faults and "VDD rail" in faults[0]
+
+
+def test_metal2_route_clear_of_rails(frame):
+    cell = draw.build("px_wld_2", frame=frame)
+    cell.metal2(3, 11, 13)
+    assert rail_keepout_faults(cell.layout, cell.top, frame) == []
+
+
+def test_no_literal_dimension_in_drawing_code():
+    allowed = {"DBU = 0.001", "RAIL_KEEPOUT_UM = 0.6"}
+    files = [ROOT / "plexbit" / "draw.py", ROOT / "plexbit" / "frame.py"] + sorted((ROOT / "cells").glob("*.py"))
+    for path in files:
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            code = line.split("#")[0].strip()
+            if code in allowed:
+                continue
+            assert not re.search(r"(?<![\w.])\d+\.\d+", code), f"{path.name}:{number}: {line.strip()}"
+
+
+# plan faults
+
+SCHEMATIC = """* inverter for plan tests
+.subckt pinv A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w={wn}u l=0.13u ng={ng}
+XMP Y A VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+.ends
+"""
+
+PLAN = """SITES = {sites}
+DIRECTIONS = {{"A": "INPUT", "Y": "OUTPUT"}}
+
+
+def draw(cell):
+    cell.row("nb", {nb})
+    cell.row("pb", ["VDD", "XMP@a", "Y"])
+    cell.poly_contact("a", half="bottom", track=1)
+    cell.pin("A", cell.pad_metal("a", "bottom", on_track=True))
+    cell.pin("Y", cell.strip("Y", "bottom"))
+"""
+
+
+def plan_cell(tmp_path, sites=3, nb='["VSS", "XMN@a", "Y"]', wn="0.7", ng=1):
+    (tmp_path / "pinv.spice").write_text(SCHEMATIC.format(wn=wn, ng=ng))
+    (tmp_path / "pinv.py").write_text(PLAN.format(sites=sites, nb=nb))
+    return draw.build("pinv", cells_dir=tmp_path)
+
+
+def test_plan_inverter_draws(tmp_path):
+    cell = plan_cell(tmp_path)
+    assert cell.width == dbu(1.44)
+
+
+def test_plan_row_too_wide(tmp_path):
+    with pytest.raises(draw.PlanError, match="does not fit"):
+        plan_cell(tmp_path, sites=1)
+
+
+def test_plan_device_in_wrong_row(tmp_path):
+    with pytest.raises(draw.PlanError, match="not a nMOS"):
+        plan_cell(tmp_path, nb='["VSS", "XMP@a", "Y"]')
+
+
+def test_plan_gate_between_wrong_nets(tmp_path):
+    with pytest.raises(draw.PlanError, match="sits between"):
+        plan_cell(tmp_path, nb='["VDD", "XMN@a", "Y"]')
+
+
+def test_plan_fingers_missing(tmp_path):
+    with pytest.raises(draw.PlanError, match="ng=2"):
+        plan_cell(tmp_path, wn="1.4", ng=2)
+
+
+def test_plan_nmos_too_wide_for_its_row(tmp_path):
+    with pytest.raises(draw.PlanError, match="reaches the NWell"):
+        plan_cell(tmp_path, wn="1.2")
+
+
+def test_plan_unknown_item(tmp_path):
+    with pytest.raises(draw.PlanError, match="neither a device nor a net"):
+        plan_cell(tmp_path, nb='["VSS", "XMQ@a", "Y"]')

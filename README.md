@@ -1,0 +1,36 @@
+# Plexbit
+
+Plexbit is a library of dense storage cells for the small register files and latch arrays of
+1.2 V IHP SG13G2 blocks: latch bits, wordline and read-port drivers, and later CAM, ROM and
+multi-port bits. Every cell is two kit rows tall (7.56 um on its own 0.48 um site, PxSite), abuts
+the kit's sg13g2_stdcell rows, and is drawn by klayout.db code from the schematic, a short plan and
+a table of the kit's rule values. No PCell and no kit cell is used.
+
+| path | content |
+| --- | --- |
+| `cells/NAME.spice`, `cells/NAME.py` | schematic (by hand) and plan of each cell |
+| `rules/sg13g2.toml` | every rule value the drawing code uses, by the kit's rule name |
+| `plexbit/` | frame, generator, LEF writer and rule loader |
+| `lef/`, `verilog/` | committed views (the LEF is written from the drawn GDS) |
+| `benches/` | ngspice benches that `signoff` runs on the extracted netlists |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design documents (reStructuredText) |
+
+## Building and testing
+
+    make            # draws every cell into build/gds and writes build/lef
+    make test       # unit tests, then signoff run on every configuration, then the pending list
+    make views      # copies the built LEF into lef/ for a commit
+
+The build needs the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Python 3.11 with
+the `klayout` module, and `pytest` for the tests. `.ci/run` installs the Python packages into
+`build/venv` and the Debian packages it uses, then calls `make test`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every view (DRC, LVS, extraction, LEF,
+abutment, originality, models and the specification's rows). It builds nothing. Only a last line
+of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending` with its reason, and no release is cut while that list holds a row.
+
+No package had to be replaced by another.
