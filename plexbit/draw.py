@@ -15,7 +15,7 @@ import klayout.db as db
 
 from plexbit import kit
 from plexbit import spice
-from plexbit.frame import DBU, Frame, dbu, layer_index, um
+from plexbit.frame import DBU, Frame, dbu, layer_index, rail_keepout_faults, um
 
 ROWS = ("nb", "pb", "pt", "nt")
 KIND = {"nb": "n", "pb": "p", "pt": "p", "nt": "n"}
@@ -434,6 +434,9 @@ class Cell:
         missing = set(self.schematic.ports) - set(self.pins) - {"VDD", "VSS"}
         if missing:
             raise PlanError(f"{self.name}: ports without a pin: {sorted(missing)}")
+        faults = rail_keepout_faults(self.layout, self.top, self.frame)
+        if faults:
+            raise PlanError(f"{self.name}: " + "; ".join(faults))
 
     def draw_implant(self):
         """pSD over each half's PMOS row, from the n+ tap to past the far gate edge."""

@@ -54,17 +54,15 @@ def test_wld_keeps_upper_metal_off_rails(wld, frame):
     assert rail_keepout_faults(wld.layout, wld.top, frame) == []
 
 
-def test_metal2_route_near_rail_is_caught(frame):
-    cell = draw.build("px_wld_2", frame=frame)
-    cell.metal2(2, 7, 9)
-    faults = rail_keepout_faults(cell.layout, cell.top, frame)
-    assert faults and "VDD rail" in faults[0]
+def test_metal2_route_near_rail_refused(tmp_path):
+    with pytest.raises(draw.PlanError, match="from the VDD rail"):
+        plan_cell(tmp_path, extra="cell.metal2(2, 5, 8)")
 
 
-def test_metal2_route_clear_of_rails(frame):
-    cell = draw.build("px_wld_2", frame=frame)
-    cell.metal2(3, 11, 13)
-    assert rail_keepout_faults(cell.layout, cell.top, frame) == []
+def test_metal2_route_clear_of_rails(tmp_path):
+    cell = plan_cell(tmp_path, extra="cell.metal2(2, 2, 4)")
+    assert len(shapes(cell, "Metal2.drawing")) == 1
+    assert len(shapes(cell, "Via1.drawing")) == 2
 
 
 def test_no_literal_dimension_in_drawing_code():
@@ -97,12 +95,13 @@ def draw(cell):
     cell.poly_contact("a", half="bottom", track=1)
     cell.pin("A", cell.pad_metal("a", "bottom", on_track=True))
     cell.pin("Y", cell.strip("Y", "bottom"))
+    {extra}
 """
 
 
-def plan_cell(tmp_path, sites=3, nb='["VSS", "XMN@a", "Y"]', wn="0.7", ng=1):
+def plan_cell(tmp_path, sites=3, nb='["VSS", "XMN@a", "Y"]', wn="0.7", ng=1, extra=""):
     (tmp_path / "pinv.spice").write_text(SCHEMATIC.format(wn=wn, ng=ng))
-    (tmp_path / "pinv.py").write_text(PLAN.format(sites=sites, nb=nb))
+    (tmp_path / "pinv.py").write_text(PLAN.format(sites=sites, nb=nb, extra=extra))
     return draw.build("pinv", cells_dir=tmp_path)
 
 
