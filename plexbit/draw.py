@@ -169,6 +169,8 @@ class Cell:
             else:
                 near = [items[j] for j in (i - 1, i + 1) if 0 <= j < len(items) and items[j].kind == "gate"]
                 height = max(dbu(n.device.finger) for n in near)
+                if item.kind == "contact":
+                    height = max(height, self.r("Cnt.a") + 2 * self.r("Cnt.c"))
             self.place_vertical(row, item, height)
 
         self.check_terminals(row, items)

@@ -138,3 +138,12 @@ def test_plan_nmos_too_wide_for_its_row(tmp_path):
 def test_plan_unknown_item(tmp_path):
     with pytest.raises(draw.PlanError, match="neither a device nor a net"):
         plan_cell(tmp_path, nb='["VSS", "XMQ@a", "Y"]')
+
+
+def test_narrow_device_keeps_contacts_inside_activ(tmp_path):
+    cell = plan_cell(tmp_path, wn="0.15")
+    activ = db.Region([s.polygon for s in shapes(cell, "Activ.drawing")])
+    poly = db.Region([s.polygon for s in shapes(cell, "GatPoly.drawing")])
+    contacts = db.Region([s.polygon for s in shapes(cell, "Cont.drawing")]) - poly
+    assert not contacts.is_empty()
+    assert (contacts.sized(dbu(0.07)) - activ).is_empty()
