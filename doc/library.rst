@@ -63,6 +63,12 @@ that does not fit the width, a device in the wrong row, a gate between nets that
 drain and source, a finger count that differs from the schematic's ``ng``, and a poly column
 that would run over another device's Activ.
 
+The routing a plan can ask for is still small. A strip joins the contacts of one net that lie in
+one column of a half, a gate contact can sit on its column or on a Metal2 track with a poly stub,
+a join runs Metal1 straight across between two shapes, and Metal2 runs only straight up a track
+between two Via1 landings. Cells such as a NAND gate, whose output contacts lie in two columns,
+need an L-shaped Metal1 route that the generator does not draw yet.
+
 The LEF abstract is written from the drawn GDS (``plexbit/lef.py``). Pins come from the
 Metal1 pin shapes and their labels, and all other metal goes into OBS. ``make views`` copies the
 built LEF into ``lef/``, and the ``rebuilt`` check of ``signoff`` holds the committed copy to a

@@ -352,6 +352,9 @@ class Cell:
             raise PlanError(f"{self.name}: no contact of {net} in the {half} half")
         left = min(i.bar.left for i in items)
         right = max(i.bar.right for i in items)
+        if right - left > dbu(kit.pin_width()):
+            raise PlanError(f"{self.name}: contacts of {net} in the {half} half are not in one "
+                            f"column, so one strip cannot join them")
         low = min(i.bar.bottom for i in items)
         high = max(i.bar.top for i in items)
         pitch = self.frame.track_x

@@ -147,3 +147,8 @@ def test_narrow_device_keeps_contacts_inside_activ(tmp_path):
     contacts = db.Region([s.polygon for s in shapes(cell, "Cont.drawing")]) - poly
     assert not contacts.is_empty()
     assert (contacts.sized(dbu(0.07)) - activ).is_empty()
+
+
+def test_strip_refuses_contacts_in_two_columns(tmp_path):
+    with pytest.raises(draw.PlanError, match="not in one column"):
+        plan_cell(tmp_path, sites=4, nb='["Y", "XMN@a", "VSS", "XMN@b", "Y"]', wn="1.2", ng=2)
