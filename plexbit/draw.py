@@ -8,6 +8,7 @@ that has poly in both halves runs across the VDD rail, and the n+ tap is left ou
 """
 
 import importlib.util
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -381,7 +382,7 @@ class Cell:
         if box.area() < area:
             step = 2 * dbu(kit.manufacturing_grid())
             missing = area / box.width() - box.height()
-            box = box.enlarged(0, -(-int(missing) // step) * step // 2)
+            box = box.enlarged(0, math.ceil(missing / step) * step // 2)
         return self.box("Metal1.drawing", box.left, box.bottom, box.right, box.top)
 
     def join(self, first, second):

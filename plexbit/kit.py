@@ -42,10 +42,6 @@ def stdcell_gds():
     return kit_file("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
 
 
-def drc_deck_dir():
-    return kit_root() / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
-
-
 @functools.cache
 def layers():
     """Map 'Metal1.drawing' style names to (layer, datatype), from the kit's KLayout layer properties."""
