@@ -63,11 +63,25 @@ that does not fit the width, a device in the wrong row, a gate between nets that
 drain and source, a finger count that differs from the schematic's ``ng``, and a poly column
 that would run over another device's Activ.
 
-The routing a plan can ask for is still small. A strip joins the contacts of one net that lie in
-one column of a half, a gate contact can sit on its column or on a Metal2 track with a poly stub,
-a join runs Metal1 straight across between two shapes, and Metal2 runs only straight up a track
-between two Via1 landings. Cells such as a NAND gate, whose output contacts lie in two columns,
-need an L-shaped Metal1 route that the generator does not draw yet.
+A row may hold several diffusions, separated by ``|`` (Act.b apart). Where a contact lies between
+a wide and a narrow gate, the wide part of its diffusion stops Gat.d short of the narrow gate's
+poly and the contacts move into the narrow gate's height, so that the poly beside the step keeps
+its space. Two gates of different nets may stand in one vertical line (``align``), one in each
+device row of a half, with the poly cut between them in the middle zone. This is how the input
+gate and the clocked feedback of a latch share S and cross E over E_B.
+
+Routes are drawn with their net (``plexbit/route.py``). A gate contact can sit at a chosen level
+of the middle zone, in steps of half a Metal1 track, or be moved in from the cell side so that a
+neighbour's poly keeps Gat.b. Poly bars join columns at a level and extend both columns to it,
+and a free column can be placed beside a row or at a cell side to carry a net across the VDD rail.
+``wire`` draws a rectilinear Metal1 or Metal2 path through given points, ``via`` and ``via_on``
+draw a Via1 with both landings (``via_on`` on a contact bar, as near the middle zone as the rail
+keep-out allows), and a strip still joins the contacts of one net that lie in one column. Before
+a cell is written, the shapes of each net on Metal1, Metal2 and GatPoly are merged and held
+against every other net. An overlap is refused as a short, and a gap under M1.b, M2.b or Gat.b,
+a notch under the same rule inside one net and a piece under the area rule are refused as well.
+``tests/test_route.py`` holds each of these to a case just inside and just outside the rule.
+Contact bars that join nothing else are grown to M1.d.
 
 The LEF abstract is written from the drawn GDS (``plexbit/lef.py``). Pins come from the
 Metal1 pin shapes and their labels, and all other metal goes into OBS. ``make views`` copies the
@@ -184,13 +198,11 @@ WL and then on WL_B, so that a worst taken from the wrong edge or output would s
 Cells not drawn yet
 ===================
 
-px_bit_1 waits for the candidate study, and px_rdrv_1 is not drawn. Two rules from the second
-review of the plan are part of their plans already.
-
-* QB of px_bit_1 is its output and also drives its feedback. Its setup and minimum pulse width
-  are therefore measured with QB at its largest characterised load, that load is published as
-  QB's max_capacitance, and a write only counts when the stored state is right after WL closes.
-* Every mismatch sample of the candidate study first writes each value over its opposite through
-  sg13g2_buf_1 with a 400 MHz WL pulse and only then holds it, at ss as well as tt.
-
-Both stand in ``signoff/pending`` until they are built, as does every other open item.
+The candidate study (see the storage candidate study document) picked tgff for px_bit_1: a
+transmission gate, the forward inverter and a clocked feedback inverter, five sites in the study's
+drawing. px_bit_1 and px_rdrv_1 are not drawn in the library yet. One rule from the second review
+of the plan is part of px_bit_1's plan already. QB is its output and also drives its feedback, so
+its setup and minimum pulse width are measured with QB at its largest characterised load, that
+load is published as QB's max_capacitance, and a write only counts when the stored state is right
+after WL closes. It stands in ``signoff/pending`` until it is built, as does every other open
+item.

@@ -13,10 +13,12 @@ def main(argv=None):
     p = commands.add_parser("draw", help="draw cells into GDS")
     p.add_argument("cells", nargs="+")
     p.add_argument("--out", default="build/gds")
+    p.add_argument("--cells-dir", default="cells", help="folder of the schematics and plans")
     p = commands.add_parser("lef", help="write LEF abstracts from drawn GDS")
     p.add_argument("cells", nargs="+")
     p.add_argument("--gds", default="build/gds")
     p.add_argument("--out", default="build/lef")
+    p.add_argument("--cells-dir", default="cells", help="folder of the plans")
     p = commands.add_parser("site-lef", help="write the PxSite LEF")
     p.add_argument("--out", default="build/lef/px_site.lef")
     args = parser.parse_args(argv)
@@ -24,12 +26,12 @@ def main(argv=None):
     if args.command == "draw":
         Path(args.out).mkdir(parents=True, exist_ok=True)
         for name in args.cells:
-            cell = draw.build(name)
+            cell = draw.build(name, cells_dir=args.cells_dir)
             cell.layout.write(str(Path(args.out) / f"{name}.gds"))
     elif args.command == "lef":
         Path(args.out).mkdir(parents=True, exist_ok=True)
         for name in args.cells:
-            plan = draw.load_plan(Path("cells") / f"{name}.py")
+            plan = draw.load_plan(Path(args.cells_dir) / f"{name}.py")
             text = lef.cell_lef(Path(args.gds) / f"{name}.gds", name, plan.DIRECTIONS)
             (Path(args.out) / f"{name}.lef").write_text(text)
     else:

@@ -1,7 +1,7 @@
 """Draws a Plexbit cell from its schematic and its plan with klayout.db.
 
 A plan names, for each of the four device rows (nb, pb, pt, nt from the bottom), the chain of
-diffusions and gates from left to right, and then the gate contacts, strips and pins. Widths come
+diffusions and gates from left to right, and then the gate contacts, strips, wires and pins. Widths come
 from the schematic and every coordinate from the rule table and the frame, so a resized device
 moves its neighbours without touching the plan. Gates in one column share a poly line; a column
 that has poly in both halves runs across the VDD rail, and the n+ tap is left out there.
@@ -17,12 +17,14 @@ import klayout.db as db
 from plexbit import kit
 from plexbit import spice
 from plexbit.frame import DBU, Frame, dbu, layer_index, rail_keepout_faults, um
+from plexbit.route import NET_RULES, Routes
 
 ROWS = ("nb", "pb", "pt", "nt")
 KIND = {"nb": "n", "pb": "p", "pt": "p", "nt": "n"}
 HALF = {"nb": "bottom", "pb": "bottom", "pt": "top", "nt": "top"}
 SUPPLY = {"n": "VSS", "p": "VDD"}
 GAP = "-"
+BREAK = "|"
 
 
 class PlanError(ValueError):
@@ -31,7 +33,7 @@ class PlanError(ValueError):
 
 @dataclass
 class Item:
-    kind: str            # contact, gate or gap
+    kind: str            # contact, gate, gap or break
     net: str = ""
     device: object = None
     column: str = ""
@@ -41,13 +43,15 @@ class Item:
     y1: int = 0
     contacts: list = field(default_factory=list)
     bar: object = None
+    activ: list = field(default_factory=list)
+    span: tuple = (0, 0)
 
     @property
     def xc(self):
         return (self.x0 + self.x1) // 2
 
 
-class Cell:
+class Cell(Routes):
     """The drawing of one cell; a plan calls its methods."""
 
     def __init__(self, name, schematic, sites, frame=None):
@@ -66,7 +70,8 @@ class Cell:
         self.pins = {}
         self.fingers = {}
         self.vdd_breaks = []
-        self.metal1 = []
+        self.bars = {}
+        self.nets = {}
 
     # rule values in database units
     def r(self, name):
@@ -75,12 +80,25 @@ class Cell:
     def shapes(self, name):
         return self.top.shapes(layer_index(self.layout, name))
 
-    def box(self, name, x0, y0, x1, y1):
+    def error(self, text):
+        return PlanError(f"{self.name}: {text}")
+
+    def box(self, name, x0, y0, x1, y1, net=None):
         shape = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
         self.shapes(name).insert(shape)
-        if name == "Metal1.drawing":
-            self.metal1.append(shape)
+        layer, _, purpose = name.partition(".")
+        if layer in NET_RULES and purpose == "drawing":
+            if net is None:
+                raise self.error(f"{name} at {um(shape.left)},{um(shape.bottom)} has no net")
+            self.nets.setdefault(layer, []).append((shape, net))
         return shape
+
+    def net_of(self, shape):
+        for layer in self.nets.values():
+            for box, net in layer:
+                if box == shape:
+                    return net
+        raise self.error(f"shape at {um(shape.left)},{um(shape.bottom)} was not drawn with a net")
 
     # device rows, vertical
 
@@ -116,19 +134,24 @@ class Cell:
 
     # device rows, horizontal
 
-    def row(self, row, chain, contact_on_track=None):
+    def row(self, row, chain, contact_on_track=None, align=None, after=None):
         """Place a chain of diffusions and gates in a device row.
 
         chain items: a net name is a contacted diffusion, DEVICE or DEVICE@COLUMN a gate, '-' an
-        uncontacted gap in a series stack. The chain lines up with any column that is placed
-        already, else puts the first contact of net on Metal2 track k (contact_on_track=(net, k)),
-        else starts half an Activ space from the left side.
+        uncontacted gap in a series stack, '|' a break between two diffusions (Act.b). The chain
+        lines up with any column that is placed already, else puts the first contact of net on
+        Metal2 track k (contact_on_track=(net, k)), else starts half an Activ space from the left
+        side. align=(mine, placed) puts this chain's column mine over the placed column, for two
+        gates of different nets in one line; after=COLUMN starts the chain Gat.d right of it.
         """
         if row not in ROWS or row in self.rows:
             raise PlanError(f"{self.name}: row {row} unknown or placed twice")
         items = [self.parse(row, text) for text in chain]
-        if items[0].kind != "contact" or items[-1].kind != "contact":
-            raise PlanError(f"{self.name}: row {row} must start and end on a contacted diffusion")
+        for i, item in enumerate(items):
+            outer = i in (0, len(items) - 1) or BREAK in (chain[i - 1], chain[i + 1])
+            if outer and item.kind != "contact":
+                raise PlanError(f"{self.name}: each diffusion of row {row} must start and end on "
+                                f"a contact")
 
         # widths and offsets from the chain's left edge
         contact_end = self.r("Cnt.c") + self.r("Cnt.a") + self.r("Cnt.f")
@@ -139,14 +162,24 @@ class Cell:
                 width = dbu(item.device.l)
             elif item.kind == "gap":
                 width = self.r("Gat.b")
+            elif item.kind == "break":
+                width = self.r("Act.b")
             else:
-                width = contact_end if i in (0, len(items) - 1) else contact_mid
+                width = contact_end if any(self.at_end(items, item)) else contact_mid
             item.x0, item.x1 = x, x + width
             x += width
 
         # shift
         shift = None
-        for item in items:
+        if align:
+            mine, placed = align
+            gate = next((i for i in items if i.kind == "gate" and i.column == mine), None)
+            if gate is None or placed not in self.columns:
+                raise self.error(f"row {row} cannot put column {mine} over {placed}")
+            shift = self.columns[placed] - gate.xc
+        if after:
+            shift = self.columns[after] + self.gate_length() // 2 + self.r("Gat.d")
+        for item in items if shift is None else ():
             if item.kind == "gate" and item.column in self.columns:
                 shift = self.columns[item.column] - item.xc
                 break
@@ -165,6 +198,8 @@ class Cell:
 
         # heights
         for i, item in enumerate(items):
+            if item.kind == "break":
+                continue
             if item.kind == "gate":
                 height = dbu(item.device.finger)
             else:
@@ -173,6 +208,28 @@ class Cell:
                 if item.kind == "contact":
                     height = max(height, self.r("Cnt.a") + 2 * self.r("Cnt.c"))
             self.place_vertical(row, item, height)
+            if item.kind == "gap" and len({dbu(n.device.finger) for n in near}) > 1:
+                raise self.error(f"the uncontacted gap in row {row} lies between gates of "
+                                 f"different widths")
+
+        # a diffusion between a wide and a narrow gate keeps Gat.d from the narrow gate's poly
+        for i, item in enumerate(items):
+            item.activ = [db.Box(item.x0, item.y0, item.x1, item.y1)]
+            item.span = (item.y0, item.y1)
+            if item.kind != "contact" or any(self.at_end(items, item)):
+                continue
+            left, right = items[i - 1], items[i + 1]
+            if left.y1 - left.y0 == right.y1 - right.y0:
+                continue
+            narrow = min((left, right), key=lambda g: g.y1 - g.y0)
+            if narrow.y1 - narrow.y0 < self.r("Cnt.a") + 2 * self.r("Cnt.c"):
+                raise self.error(f"{narrow.device.name} in row {row} is too narrow to share a "
+                                 f"contact with a wider gate")
+            gap = self.r("Gat.d")
+            x0, x1 = (item.x0, item.x1 - gap) if narrow is right else (item.x0 + gap, item.x1)
+            item.activ = [db.Box(x0, item.y0, x1, item.y1),
+                          db.Box(item.x0, narrow.y0, item.x1, narrow.y1)]
+            item.span = (narrow.y0, narrow.y1)
 
         self.check_terminals(row, items)
         for item in items:
@@ -186,16 +243,24 @@ class Cell:
         self.draw_row(row, items)
         return items
 
+    @staticmethod
+    def at_end(items, item):
+        i = items.index(item)
+        return (i == 0 or items[i - 1].kind == "break", i == len(items) - 1 or items[i + 1].kind == "break")
+
     def contact_centre(self, items, item):
-        if item is items[0]:
+        left, right = self.at_end(items, item)
+        if left:
             return item.x0 + self.r("Cnt.c") + self.r("Cnt.a") // 2
-        if item is items[-1]:
+        if right:
             return item.x1 - self.r("Cnt.c") - self.r("Cnt.a") // 2
         return item.xc
 
     def parse(self, row, text):
         if text == GAP:
             return Item("gap")
+        if text == BREAK:
+            return Item("break")
         name, _, column = text.partition("@")
         device = self.schematic.devices.get(name) or self.schematic.devices.get("X" + name)
         if device is None:
@@ -217,11 +282,26 @@ class Cell:
                 raise PlanError(f"{self.name}: {item.device.name} in row {row} sits between "
                                 f"{sorted(sides)}, its terminals are {sorted(terminals)}")
 
-    def column(self, name, right_of):
-        """A poly column that carries no gate in `right_of`'s half, placed just right of that row."""
-        edge = self.rows[right_of][-1].x1
-        self.columns[name] = edge + self.r("Gat.d") + self.gate_length() // 2
-        return self.columns[name]
+    def column(self, name, right_of=None, left_of=None, edge=None, net=None):
+        """A poly column that carries no gate where it is placed.
+
+        It sits just right of row right_of, just left of row left_of, or at the left or right
+        side of the cell (edge), half a poly space in. net names its net before a gate does.
+        """
+        half_l = self.gate_length() // 2
+        if right_of:
+            x = self.rows[right_of][-1].x1 + self.r("Gat.d") + half_l
+        elif left_of:
+            x = self.rows[left_of][0].x0 - self.r("Gat.d") - half_l
+        elif edge in ("left", "right"):
+            inset = self.r("Gat.b") // 2 + half_l
+            x = inset if edge == "left" else self.width - inset
+        else:
+            raise self.error(f"column {name} needs right_of, left_of or edge")
+        self.columns[name] = x
+        if net:
+            self.column_net[name] = net
+        return x
 
     def gate_length(self):
         lengths = {dbu(d.l) for d in self.schematic.devices.values()}
@@ -230,44 +310,78 @@ class Cell:
     # gate contacts and poly
 
     def middle_zone(self, half):
+        """Bottom and top of the space between a half's two device rows."""
+        n_low, p_high = self.activ_limits()
+        f = self.frame
         low_row, high_row = ("nb", "pb") if half == "bottom" else ("pt", "nt")
-        return (max(i.y1 for i in self.rows[low_row]), min(i.y0 for i in self.rows[high_row]))
+        low = [i.y1 for i in self.rows.get(low_row, []) if i.kind != "break"]
+        high = [i.y0 for i in self.rows.get(high_row, []) if i.kind != "break"]
+        default_low, default_high = (n_low, p_high) if half == "bottom" else (f.mirror(p_high), f.mirror(n_low))
+        return (max(low, default=default_low), min(high, default=default_high))
 
-    def poly_contact(self, column, half, track=None):
-        """Gate contact on a column in a half's middle zone, on Metal2 track `track` if given."""
+    def zone_y(self, half, level, margin):
+        """y of a routing level in a half's middle zone, at least margin clear of both rows."""
+        zone_low, zone_high = self.middle_zone(half)
+        y = self.level(level)
+        if not zone_low + margin <= y <= zone_high - margin:
+            raise self.error(f"level {level} (y {um(y)}) is not {um(margin)} um inside the {half} "
+                             f"middle zone, {um(zone_low)} to {um(zone_high)}")
+        return y
+
+    def poly_contact(self, column, half, track=None, level=None):
+        """Gate contact on a column in a half's middle zone.
+
+        track puts it on a Metal2 track with a poly stub from the column; level puts it at that
+        routing level rather than on the track nearest the zone's centre.
+        """
         zone_low, zone_high = self.middle_zone(half)
         c = self.r("Cnt.a")
-        low, high = zone_low + self.r("Cnt.e") + c // 2, zone_high - self.r("Cnt.e") - c // 2
-        if low > high:
-            raise PlanError(f"{self.name}: no room for a gate contact in the {half} half")
-        centre = (zone_low + zone_high) // 2
-        pitch = self.frame.track_y
-        on_track = round(centre / pitch) * pitch
-        y = on_track if low <= on_track <= high else centre
+        margin = self.r("Cnt.e") + c // 2
+        if level is not None:
+            y = self.zone_y(half, level, margin)
+        else:
+            low, high = zone_low + margin, zone_high - margin
+            if low > high:
+                raise PlanError(f"{self.name}: no room for a gate contact in the {half} half")
+            centre = (zone_low + zone_high) // 2
+            pitch = self.frame.track_y
+            on_track = round(centre / pitch) * pitch
+            y = on_track if low <= on_track <= high else centre
         x = self.columns[column] if track is None else track * self.frame.track_x
+        # a pad beside the cell side moves in, so that a neighbour's poly keeps Gat.b from it
+        inset = self.r("Gat.b") // 2 + c // 2 + self.r("Cnt.d")
+        x = min(max(x, inset), self.width - inset)
         net = self.column_net.get(column)
         if net is None:
             raise PlanError(f"{self.name}: column {column} has no gate to contact")
+        if (column, half) in self.pads:
+            raise self.error(f"column {column} has a gate contact in the {half} half already")
         contact = db.Box(x - c // 2, y - c // 2, x + c // 2, y + c // 2)
         self.pads[(column, half)] = (contact, net)
         return contact
 
-    def poly_bar(self, first, second, half):
-        """Poly joining two columns across a half's middle zone."""
+    def poly_bar(self, first, second, half, level=None):
+        """Poly joining two columns across a half's middle zone, at its centre or at a level."""
         if self.column_net[first] != self.column_net[second]:
             raise PlanError(f"{self.name}: poly bar joins {first} and {second} of different nets")
         zone_low, zone_high = self.middle_zone(half)
-        y = (zone_low + zone_high) // 2
+        if level is None:
+            y = (zone_low + zone_high) // 2
+        else:
+            y = self.zone_y(half, level, self.r("Gat.d") + self.r("Gat.a") // 2)
         half_l = self.gate_length() // 2
+        half_a = self.r("Gat.a") // 2
         x0, x1 = sorted((self.columns[first], self.columns[second]))
-        self.box("GatPoly.drawing", x0 - half_l, y - self.r("Gat.a") // 2, x1 + half_l,
-                 y + self.r("Gat.a") // 2)
+        for column in (first, second):
+            self.bars.setdefault(column, []).append((y - half_a, y + half_a))
+        self.box("GatPoly.drawing", x0 - half_l, y - half_a, x1 + half_l, y + half_a,
+                 net=self.column_net[first])
 
     def draw_poly(self):
         endcap = self.r("Gat.c")
         half_l = self.gate_length() // 2
         for column, x in self.columns.items():
-            spans = []
+            spans = list(self.bars.get(column, []))
             for row, items in self.rows.items():
                 for item in items:
                     if item.kind == "gate" and item.column == column:
@@ -278,7 +392,7 @@ class Cell:
             if not spans:
                 continue
             y0, y1 = min(s[0] for s in spans), max(s[1] for s in spans)
-            self.box("GatPoly.drawing", x - half_l, y0, x + half_l, y1)
+            self.box("GatPoly.drawing", x - half_l, y0, x + half_l, y1, net=self.column_net[column])
             if y0 < self.frame.row < y1:
                 gap = self.r("Gat.d")
                 self.vdd_breaks.append((x - half_l - gap, x + half_l + gap))
@@ -290,7 +404,7 @@ class Cell:
             x = self.columns[column]
             pad = contact.enlarged(enclosure, enclosure)
             self.box("GatPoly.drawing", min(pad.left, x - half_l), pad.bottom,
-                     max(pad.right, x + half_l), pad.top)
+                     max(pad.right, x + half_l), pad.top, net=net)
             self.box("Cont.drawing", contact.left, contact.bottom, contact.right, contact.top)
 
     def check_poly_clear(self, column, x0, x1, y0, y1):
@@ -300,6 +414,8 @@ class Cell:
             if any(item.kind == "gate" and item.column == column for item in items):
                 continue
             for item in items:
+                if item.kind == "break":
+                    continue
                 if item.x0 - gap < x1 and x0 < item.x1 + gap and item.y0 - gap < y1 and y0 < item.y1 + gap:
                     raise PlanError(f"{self.name}: column {column} runs over Activ in row {row}")
 
@@ -312,7 +428,8 @@ class Cell:
         endcap = self.r("M1.c1")
         region = db.Region()
         for item in items:
-            region.insert(db.Box(item.x0, item.y0, item.x1, item.y1))
+            for box in item.activ if item.kind != "break" else ():
+                region.insert(box)
         region.merge()
         for polygon in region.each():
             self.shapes("Activ.drawing").insert(polygon)
@@ -320,26 +437,39 @@ class Cell:
             if item.kind != "contact":
                 continue
             x = self.contact_centre(items, item)
-            usable = item.y1 - item.y0 - 2 * enclosure
+            low, high = item.span
+            usable = high - low - 2 * enclosure
             count = max(1, (usable + space) // (c + space))
             span = count * c + (count - 1) * space
-            y = (item.y0 + item.y1 - span) // 2
+            y = (low + high - span) // 2
             for _ in range(count):
                 box = db.Box(x - c // 2, y, x + c // 2, y + c)
                 self.box("Cont.drawing", box.left, box.bottom, box.right, box.top)
                 item.contacts.append(box)
                 y += c + space
             first, last = item.contacts[0], item.contacts[-1]
-            item.bar = self.box("Metal1.drawing", first.left, first.bottom - endcap,
-                                last.right, last.top + endcap)
+            bar = db.Box(first.left, first.bottom - endcap, last.right, last.top + endcap)
+            item.bar = self.box("Metal1.drawing", *self.min_area(bar, endcap), net=item.net)
             if item.net == SUPPLY[KIND[row]]:
                 self.strap(row, item)
+
+    def min_area(self, box, widen):
+        """A Metal1 box grown to M1.d: first wider by widen on each side, then taller."""
+        area = self.R["M1.d"] / self.layout.dbu ** 2
+        if box.area() >= area:
+            return box.left, box.bottom, box.right, box.top
+        box = box.enlarged(widen, 0)
+        step = 2 * dbu(kit.manufacturing_grid())
+        missing = max(0, area / box.width() - box.height())
+        box = box.enlarged(0, math.ceil(missing / step) * step // 2)
+        return box.left, box.bottom, box.right, box.top
 
     def strap(self, row, item):
         """Metal1 from a supply diffusion's contacts to its rail."""
         bar = item.bar
         rail = {"nb": 0, "pb": self.frame.row, "pt": self.frame.row, "nt": self.frame.height}[row]
-        box = self.box("Metal1.drawing", bar.left, min(bar.bottom, rail), bar.right, max(bar.top, rail))
+        box = self.box("Metal1.drawing", bar.left, min(bar.bottom, rail), bar.right, max(bar.top, rail),
+                       net=item.net)
         self.pins.setdefault(item.net, []).append(box)
 
     def contacts_of(self, net, half):
@@ -353,7 +483,7 @@ class Cell:
             raise PlanError(f"{self.name}: no contact of {net} in the {half} half")
         left = min(i.bar.left for i in items)
         right = max(i.bar.right for i in items)
-        if right - left > dbu(kit.pin_width()):
+        if len({c.center().x for i in items for c in i.contacts}) > 1:
             raise PlanError(f"{self.name}: contacts of {net} in the {half} half are not in one "
                             f"column, so one strip cannot join them")
         low = min(i.bar.bottom for i in items)
@@ -362,14 +492,28 @@ class Cell:
         track = round((left + right) / 2 / pitch) * pitch
         landing = self.via_landing_half_width()
         half_w = max(dbu(kit.pin_width()) // 2, landing, track - left, right - track)
-        return self.box("Metal1.drawing", track - half_w, low, track + half_w, high)
+        return self.box("Metal1.drawing", track - half_w, low, track + half_w, high, net=net)
 
     def via_landing_half_width(self):
         return self.r("V1.a") // 2 + self.r("V1.c")
 
+    def via_on(self, net, row, which=0):
+        """A Via1 on the contact bar of net in row, as near the middle zone as the rail keep-out
+        allows; returns its centre."""
+        bar = self.contact(net, row, which).bar
+        landing = self.r("V1.a") // 2 + self.r("M2.c1")
+        rail = {"nb": 0, "pb": self.frame.row, "pt": self.frame.row, "nt": self.frame.height}[row]
+        if row in ("nb", "pt"):
+            y = max(bar.center().y, rail + self.frame.keepout + landing)
+        else:
+            y = min(bar.center().y, rail - self.frame.keepout - landing)
+        x = bar.center().x
+        self.via(net, x, y)
+        return x, y
+
     def pad_metal(self, column, half, on_track=False):
         """Metal1 over a gate contact, large enough for the area rule and, on a track, a Via1."""
-        contact, _ = self.pads[(column, half)]
+        contact, net = self.pads[(column, half)]
         endcap = self.r("M1.c1")
         box = contact.enlarged(endcap, self.r("M1.c"))
         if on_track:
@@ -378,12 +522,7 @@ class Cell:
                              contact.center().x + self.via_landing_half_width(),
                              contact.center().y + self.r("V1.a") // 2 + self.r("V1.c1"))
             box = box + landing
-        area = self.R["M1.d"] / self.layout.dbu ** 2
-        if box.area() < area:
-            step = 2 * dbu(kit.manufacturing_grid())
-            missing = area / box.width() - box.height()
-            box = box.enlarged(0, math.ceil(missing / step) * step // 2)
-        return self.box("Metal1.drawing", box.left, box.bottom, box.right, box.top)
+        return self.box("Metal1.drawing", *self.min_area(box, 0), net=net)
 
     def join(self, first, second):
         """Horizontal Metal1 from one box to another at the second's height."""
@@ -394,7 +533,7 @@ class Cell:
             x0, x1 = second.right - self.r("M1.a"), first.left + self.r("M1.a")
         if not (first.bottom <= y0 and y1 <= first.top):
             raise PlanError(f"{self.name}: join at y {um(y0)} leaves the first shape")
-        return self.box("Metal1.drawing", x0, y0, x1, y1)
+        return self.box("Metal1.drawing", x0, y0, x1, y1, net=self.net_of(first))
 
     # Via1 and Metal2
 
@@ -404,7 +543,7 @@ class Cell:
         self.box("Via1.drawing", x - half, y - half, x + half, y + half)
         return db.Box(x - half, y - half, x + half, y + half)
 
-    def metal2(self, track_x, track_from, track_to):
+    def metal2(self, net, track_x, track_from, track_to):
         """Vertical Metal2 on a track, between two Metal1 track heights, with vias at both ends."""
         x = track_x * self.frame.track_x
         half_w = self.r("V1.a") // 2 + self.r("M2.c")
@@ -413,8 +552,8 @@ class Cell:
         y1 = max(e.top for e in ends) + self.r("M2.c1")
         for end in ends:
             self.box("Metal1.drawing", end.left - self.r("V1.c"), end.bottom - self.r("V1.c1"),
-                     end.right + self.r("V1.c"), end.top + self.r("V1.c1"))
-        return self.box("Metal2.drawing", x - half_w, y0, x + half_w, y1)
+                     end.right + self.r("V1.c"), end.top + self.r("V1.c1"), net=net)
+        return self.box("Metal2.drawing", x - half_w, y0, x + half_w, y1, net=net)
 
     # pins
 
@@ -434,13 +573,18 @@ class Cell:
         for net, boxes in self.pins.items():
             for box in boxes:
                 self.shapes("Metal1.pin").insert(box)
-            if net not in ("VDD", "VSS"):
-                centre = boxes[0].center()
+            if net in ("VDD", "VSS"):
+                continue
+            for piece in db.Region(boxes).merged().each():
+                centre = next(b.center() for b in boxes if piece.inside(b.center()))
                 self.shapes("Metal1.text").insert(db.Text(net, db.Trans(centre.x, centre.y)))
         missing = set(self.schematic.ports) - set(self.pins) - {"VDD", "VSS"}
         if missing:
             raise PlanError(f"{self.name}: ports without a pin: {sorted(missing)}")
-        faults = rail_keepout_faults(self.layout, self.top, self.frame)
+        half_rail = self.frame.rail // 2
+        for net, y in self.frame.rails():
+            self.nets["Metal1"].append((db.Box(0, y - half_rail, self.width, y + half_rail), net))
+        faults = rail_keepout_faults(self.layout, self.top, self.frame) + self.net_faults()
         if faults:
             raise PlanError(f"{self.name}: " + "; ".join(faults))
 
@@ -448,7 +592,7 @@ class Cell:
         """pSD over each half's PMOS row, from the n+ tap to past the far gate edge."""
         f = self.frame
         for half, row in (("bottom", "pb"), ("top", "pt")):
-            items = self.rows.get(row)
+            items = [i for i in self.rows.get(row, []) if i.kind != "break"]
             if not items:
                 continue
             tap_edge = f.row - f.tap_half - f.psd_to_ntap

@@ -65,16 +65,21 @@ class Frame:
         """Bottom-half y to the top half, about the VDD rail."""
         return self.height - y
 
+    def tap_pieces(self, width, breaks):
+        """x intervals of tap Activ between the breaks, each long enough for Act.a and Act.d."""
+        least = max(dbu(self.rules["Act.a"]), -(-self.rules["Act.d"] // (2 * self.tap_half * DBU ** 2)))
+        return [(x0, x1) for x0, x1 in split_interval(0, width, sorted(breaks)) if x1 - x0 >= least]
+
     def tap_contacts(self, width, breaks):
-        """x centres of tap contacts on the site pitch that clear every break in the tap."""
-        R = self.rules
-        enclosure = dbu(R["Cnt.c"])
+        """x centres of tap contacts on the site pitch that lie inside a drawn tap piece."""
+        enclosure = dbu(self.rules["Cnt.c"])
         half = self.cont // 2
+        pieces = self.tap_pieces(width, breaks)
         centres = []
         x = self.site // 2
         while x < width:
             left, right = x - half - enclosure, x + half + enclosure
-            if left >= 0 and right <= width and not any(b0 < right and left < b1 for b0, b1 in breaks):
+            if any(x0 <= left and right <= x1 for x0, x1 in pieces):
                 centres.append(x)
             x += self.site
         return centres
@@ -97,13 +102,10 @@ class Frame:
 
         # taps
         for net, y in self.rails():
-            pieces = [(0, width)]
-            if net == "VDD":
-                pieces = split_interval(0, width, sorted(vdd_breaks))
-            for x0, x1 in pieces:
-                if x1 - x0 >= dbu(self.rules["Act.a"]):
-                    shapes("Activ.drawing").insert(db.Box(x0, y - self.tap_half, x1, y + self.tap_half))
-            centres = self.tap_contacts(width, vdd_breaks if net == "VDD" else ())
+            breaks = vdd_breaks if net == "VDD" else ()
+            for x0, x1 in self.tap_pieces(width, breaks):
+                shapes("Activ.drawing").insert(db.Box(x0, y - self.tap_half, x1, y + self.tap_half))
+            centres = self.tap_contacts(width, breaks)
             if not centres:
                 raise ValueError(f"cell {cell.name} has no room for a {net} tap contact")
             for x in centres:

@@ -56,18 +56,19 @@ def test_wld_keeps_upper_metal_off_rails(wld, frame):
 
 def test_metal2_route_near_rail_refused(tmp_path):
     with pytest.raises(draw.PlanError, match="from the VDD rail"):
-        plan_cell(tmp_path, extra="cell.metal2(2, 5, 8)")
+        plan_cell(tmp_path, extra="cell.metal2(\"Y\", 3, 5, 8)")
 
 
 def test_metal2_route_clear_of_rails(tmp_path):
-    cell = plan_cell(tmp_path, extra="cell.metal2(2, 2, 4)")
+    cell = plan_cell(tmp_path, extra="cell.metal2(\"Y\", 3, 2, 4)")
     assert len(shapes(cell, "Metal2.drawing")) == 1
     assert len(shapes(cell, "Via1.drawing")) == 2
 
 
 def test_no_literal_dimension_in_drawing_code():
     allowed = {"DBU = 0.001", "RAIL_KEEPOUT_UM = 0.6"}
-    files = [ROOT / "plexbit" / "draw.py", ROOT / "plexbit" / "frame.py"] + sorted((ROOT / "cells").glob("*.py"))
+    files = [ROOT / "plexbit" / name for name in ("draw.py", "frame.py", "route.py")]
+    files += sorted((ROOT / "cells").glob("*.py")) + sorted((ROOT / "study").glob("*.py"))
     for path in files:
         for number, line in enumerate(path.read_text().splitlines(), 1):
             code = line.split("#")[0].strip()
@@ -90,24 +91,31 @@ DIRECTIONS = {{"A": "INPUT", "Y": "OUTPUT"}}
 
 
 def draw(cell):
-    cell.row("nb", {nb})
+    cell.row("nb", {nb}, contact_on_track={anchor})
     cell.row("pb", ["VDD", "XMP@a", "Y"])
-    cell.poly_contact("a", half="bottom", track=1)
+    cell.poly_contact("a", half="bottom", track={pad})
     cell.pin("A", cell.pad_metal("a", "bottom", on_track=True))
     cell.pin("Y", cell.strip("Y", "bottom"))
     {extra}
 """
 
 
-def plan_cell(tmp_path, sites=3, nb='["VSS", "XMN@a", "Y"]', wn="0.7", ng=1, extra=""):
+def plan_cell(tmp_path, sites=4, nb='["VSS", "XMN@a", "Y"]', wn="0.7", ng=1, extra="",
+              anchor='("Y", 3)', pad=2):
     (tmp_path / "pinv.spice").write_text(SCHEMATIC.format(wn=wn, ng=ng))
-    (tmp_path / "pinv.py").write_text(PLAN.format(sites=sites, nb=nb, extra=extra))
+    (tmp_path / "pinv.py").write_text(PLAN.format(sites=sites, nb=nb, extra=extra, anchor=anchor, pad=pad))
     return draw.build("pinv", cells_dir=tmp_path)
 
 
 def test_plan_inverter_draws(tmp_path):
     cell = plan_cell(tmp_path)
-    assert cell.width == dbu(1.44)
+    assert cell.width == dbu(1.92)
+
+
+def test_gate_pad_beside_output_strip_refused(tmp_path):
+    # in 3 sites the A pad on track 1 ends 0.075 um from the Y strip
+    with pytest.raises(draw.PlanError, match="Metal1 of A and Y closer than M1.b"):
+        plan_cell(tmp_path, sites=3, anchor=None, pad=1)
 
 
 def test_plan_row_too_wide(tmp_path):
@@ -151,4 +159,13 @@ def test_narrow_device_keeps_contacts_inside_activ(tmp_path):
 
 def test_strip_refuses_contacts_in_two_columns(tmp_path):
     with pytest.raises(draw.PlanError, match="not in one column"):
-        plan_cell(tmp_path, sites=4, nb='["Y", "XMN@a", "VSS", "XMN@b", "Y"]', wn="1.2", ng=2)
+        plan_cell(tmp_path, sites=4, nb='["Y", "XMN@a", "VSS", "XMN@b", "Y"]', wn="1.2", ng=2,
+                  anchor=None)
+
+
+@pytest.mark.parametrize("name, sites", [("tgff_latch", 5), ("passff_latch", 4), ("piff_latch", 5),
+                                         ("aeff_latch", 6), ("lvff_latch", 4), ("nedff_latch", 5)])
+def test_study_candidates_draw(name, sites, frame):
+    cell = draw.build(name, cells_dir=ROOT / "study", frame=frame)
+    assert cell.width == sites * frame.site
+    assert rail_keepout_faults(cell.layout, cell.top, frame) == []

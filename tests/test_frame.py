@@ -45,6 +45,19 @@ def test_vdd_tap_broken_under_poly(frame):
     assert all(c.right + dbu(0.07) <= hole[0] or c.left - dbu(0.07) >= hole[1] for c in vdd)
 
 
+@pytest.mark.parametrize("piece, drawn", [(0.40, False), (0.41, True)])
+def test_tap_piece_under_activ_area_dropped(frame, piece, drawn):
+    # Act.d asks 0.122 um2, so a 0.30 um tall tap piece needs 0.407 um
+    first = (dbu(0.3), dbu(0.6))
+    second = (first[1] + dbu(piece), first[1] + dbu(piece) + dbu(0.3))
+    layout, cell = blank(frame, sites=5, breaks=[first, second])
+    taps = [(b.left, b.right) for b in boxes(layout, cell, "Activ.drawing") if b.center().y == frame.row]
+    assert ((first[1], second[0]) in taps) == drawn
+    activ = db.Region(boxes(layout, cell, "Activ.drawing"))
+    contacts = db.Region([c for c in boxes(layout, cell, "Cont.drawing") if c.center().y == frame.row])
+    assert (contacts.sized(dbu(0.07)) - activ).is_empty()
+
+
 def test_tap_without_contact_refused(frame):
     with pytest.raises(ValueError, match="no room for a VDD tap contact"):
         blank(frame, sites=1, breaks=[(dbu(0.1), dbu(0.4))])

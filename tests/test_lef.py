@@ -32,7 +32,7 @@ def test_site_abstract(frame):
 
 def test_other_metal_goes_to_obs(tmp_path, frame):
     def extra(cell):
-        cell.box("Metal1.drawing", dbu(1.5), dbu(2.0), dbu(1.7), dbu(2.5))
+        cell.box("Metal1.drawing", dbu(1.5), dbu(2.0), dbu(1.7), dbu(2.5), net="stray")
     text = lef.cell_lef(gds(tmp_path, frame, extra), "px_wld_2", DIRECTIONS, frame)
     assert "RECT 1.500 2.000 1.700 2.500 ;" in text.split("  OBS")[1]
 

@@ -1,0 +1,142 @@
+"""Wires, vias and poly of a Plexbit cell, each drawn with its net, and the net check of a plan.
+
+Every Metal1, Metal2 and GatPoly shape that the generator draws carries a net. Before a cell is
+written, the shapes of each net are merged and held against those of every other net: overlap is a
+short, and a gap under the layer's space rule is refused as well, so a plan that would short or
+break a spacing rule never reaches the kit's DRC.
+"""
+
+import itertools
+
+import klayout.db as db
+
+from plexbit.frame import um
+
+# layer: (width rule, space rule, area rule)
+NET_RULES = {
+    "Metal1": ("M1.a", "M1.b", "M1.d"),
+    "Metal2": ("M2.a", "M2.b", "M2.d"),
+    "GatPoly": ("Gat.a", "Gat.b", "Gat.e"),
+}
+
+
+class Routes:
+    """Routing methods of Cell; they draw through Cell.box and name each shape's net."""
+
+    def level(self, k):
+        """y of routing level k, counted in half Metal1 tracks from the cell's bottom edge."""
+        return k * self.frame.track_y // 2
+
+    def track(self, k):
+        """x of Metal2 track k."""
+        return k * self.frame.track_x
+
+    def wire(self, net, layer, *points, width=None):
+        """A rectilinear path of minimum-width boxes through points (x, y) in database units."""
+        if len(points) < 2:
+            raise self.error(f"a {layer} wire of {net} needs two points")
+        width = width or self.r(NET_RULES[layer][0])
+        half = width // 2
+        boxes = []
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise self.error(f"{layer} wire of {net} from {um(x0)},{um(y0)} to {um(x1)},{um(y1)} "
+                                 f"is not straight")
+            boxes.append(self.box(f"{layer}.drawing", min(x0, x1) - half, min(y0, y1) - half,
+                                  max(x0, x1) + half, max(y0, y1) + half, net=net))
+        return boxes
+
+    def landing(self, layer):
+        """Width of a Via1 landing on Metal1 or Metal2, for wires that carry vias."""
+        rule = {"Metal1": "V1.c1", "Metal2": "M2.c1"}[layer]
+        return self.r("V1.a") + 2 * self.r(rule)
+
+    def via(self, net, x, y):
+        """Via1 at (x, y) with its Metal1 and Metal2 landings; returns the Metal1 landing."""
+        half = self.r("V1.a") // 2
+        self.box("Via1.drawing", x - half, y - half, x + half, y + half)
+        m1 = half + self.r("V1.c1")
+        m2 = half + self.r("M2.c1")
+        self.box("Metal2.drawing", x - m2, y - m2, x + m2, y + m2, net=net)
+        return self.box("Metal1.drawing", x - m1, y - m1, x + m1, y + m1, net=net)
+
+    def link(self, net, half, layer="Metal2"):
+        """Joins the first contacts of net in the two device rows of a half, straight across the
+        middle zone: in Metal2 from a Via1 on each bar, or in Metal1 between the bars' centres.
+        Returns the line's x and its boxes."""
+        rows = ("nb", "pb") if half == "bottom" else ("pt", "nt")
+        if layer == "Metal2":
+            (x, y0), (_, y1) = (self.via_on(net, row) for row in rows)
+            return x, self.wire(net, layer, (x, y0), (x, y1), width=self.landing(layer))
+        low, high = (self.contact(net, row).bar.center() for row in rows)
+        return low.x, self.wire(net, layer, (low.x, low.y), (low.x, high.y))
+
+    def reach(self, column, half, level, x_from, layer="Metal2", from_layer="Metal2"):
+        """A gate contact on column at a level of the middle zone, reached along that level from a
+        line of from_layer at x_from, with the Via1 that the change of layer needs. Returns the
+        contact's Metal1."""
+        self.poly_contact(column, half, level=level)
+        pad = self.pad_metal(column, half)
+        x, y = self.pad_centre(column, half)
+        net = self.column_net[column]
+        if layer != from_layer:
+            self.via(net, x_from, y)
+        if layer == "Metal2":
+            self.via(net, x, y)
+        width = self.landing(layer) if layer == "Metal2" else None
+        self.wire(net, layer, (x_from, y), (x, y), width=width)
+        return pad
+
+    def contact(self, net, row, which=0):
+        """The contacted diffusion of net in row (the which-th from the left)."""
+        found = [item for item in self.rows.get(row, []) if item.kind == "contact" and item.net == net]
+        if len(found) <= which:
+            raise self.error(f"no contact {which} of {net} in row {row}")
+        return found[which]
+
+    def pad_centre(self, column, half):
+        contact, _ = self.pads[(column, half)]
+        return contact.center().x, contact.center().y
+
+    # net check
+
+    def net_faults(self):
+        faults = []
+        for layer, (_, space_rule, area_rule) in NET_RULES.items():
+            regions = {}
+            for box, net in self.nets.get(layer, []):
+                regions.setdefault(net, db.Region()).insert(box)
+            for net, region in regions.items():
+                region.merge()
+                notch = region.space_check(self.r(space_rule))
+                if not notch.is_empty():
+                    box = notch.bbox()
+                    faults.append(f"{layer} of {net} has a notch under {space_rule} near "
+                                  f"{um(box.left)},{um(box.bottom)}")
+                area = self.R[area_rule] / self.layout.dbu ** 2
+                for polygon in region.each():
+                    if polygon.area() < area - 1:
+                        box = polygon.bbox()
+                        faults.append(f"{layer} of {net} at {um(box.left)},{um(box.bottom)} has "
+                                      f"{polygon.area() * self.layout.dbu ** 2:.4f} um2, under "
+                                      f"{area_rule}")
+            space = self.r(space_rule)
+            for (a, ra), (b, rb) in itertools.combinations(sorted(regions.items()), 2):
+                touching = ra.interacting(rb)
+                if not touching.is_empty():
+                    box = touching.bbox()
+                    faults.append(f"{layer} shorts {a} to {b} near {um(box.left)},{um(box.bottom)}")
+                    continue
+                close = ra.separation_check(rb, space)
+                if not close.is_empty():
+                    box = close.bbox()
+                    faults.append(f"{layer} of {a} and {b} closer than {space_rule} near "
+                                  f"{um(box.left)},{um(box.bottom)}")
+        vias = [shape.bbox() for shape in self.shapes("Via1.drawing").each()]
+        for first, second in itertools.combinations(vias, 2):
+            gap = max(first.left - second.right, second.left - first.right,
+                      first.bottom - second.top, second.bottom - first.top)
+            if gap < self.r("V1.b"):
+                faults.append(f"Via1 at {um(first.left)},{um(first.bottom)} and "
+                              f"{um(second.left)},{um(second.bottom)} closer than V1.b")
+        return faults
