@@ -9,8 +9,9 @@ a table of the kit's rule values. No PCell and no kit cell is used.
 | path | content |
 | --- | --- |
 | `cells/NAME.spice`, `cells/NAME.py` | schematic (by hand) and plan of each cell |
+| `study/NAME.spice`, `study/NAME.py` | the six candidate latches of the storage study |
 | `rules/sg13g2.toml` | every rule value the drawing code uses, by the kit's rule name |
-| `plexbit/` | frame, generator, LEF writer and rule loader |
+| `plexbit/` | frame, generator, routes, LEF writer, rule loader and the study's measuring code |
 | `lef/`, `verilog/` | committed views (the LEF is written from the drawn GDS) |
 | `benches/` | ngspice benches that `signoff` runs on the extracted netlists |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -18,9 +19,10 @@ a table of the kit's rule values. No PCell and no kit cell is used.
 
 ## Building and testing
 
-    make            # draws every cell into build/gds and writes build/lef
-    make test       # unit tests, then signoff run on every configuration, then the pending list
+    make            # draws every cell into build/gds and build/lef, and the study's into build/study
+    make test       # unit tests, then signoff run on both configurations, then the pending list
     make views      # copies the built LEF into lef/ for a commit
+    make study-results  # rewrites doc/study_results.rst from the last study sign-off run
 
 The build needs the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Python 3.11 with
 the `klayout` module, and `pytest` for the tests. `.ci/run` installs the Python packages into
