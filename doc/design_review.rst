@@ -12,8 +12,8 @@ The plan for the first release (px_bit_1, px_wld_2 and px_rdrv_1, routed in an 8
 file) has been read for faults twice. Cases D1 to D12 come from the first reading. Most of them
 were found by reading the plan and by hand calculation, D11 by a test cell routed in a block and
 D12 by a kit-only array taken through the flow. S1 and S2 come from the second reading and were
-found from the plan alone. Nothing has been simulated for them yet, because neither px_bit_1
-nor the study benches exist.
+found from the plan alone. R1 came from the results of the candidate study, which the storage
+candidate study document reports in full.
 
 Findings
 ========
@@ -48,8 +48,11 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - high
      - D is held at the opposite level for the 10 µs (about 0.7 s a run) and toggles only for the
        16 cycles after it. One deck holds a 0-storing and a 1-storing instance.
-     - Pending as ``plexbit:spec:bit_hold_mismatch`` and ``scope:study:latches``. The bit_hold and
-       survival benches are not built, and their time in CI will be measured once they are.
+     - The survival and survival_mismatch benches of ``signoff/study.toml`` hold for 10 µs with D
+       still and then toggle D for 16 cycles. In the study's run on this machine a survival run
+       took 52 to 70 s (most of it the sequences of the stores part) and a mismatch sample
+       7.6 s on average, as the storage candidate study document (Run time) gives. The library
+       bit's bit_hold bench is pending as ``plexbit:spec:bit_hold_mismatch``.
    * - D3
      - All rows of the study configuration were stretch rows. Signoff fails a configuration of
        kind analog without a binding row, so the study could never leave the pending list and no
@@ -57,8 +60,8 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - high
      - A binding row (survivors) asks for at least one surviving candidate at each corner. It is
        in the locked study limits, ``signoff/study.limits.toml``.
-     - Pending as ``scope:study:latches``. The study configuration ``signoff/study.toml`` is not
-       written yet.
+     - ``signoff run signoff/study.toml`` in ``make test``. The survivors row is met at every
+       corner with four candidates (tgff, aeff, lvff, nedff).
    * - D4
      - sg13g2_lgcp_1 samples its enable at the rising clock edge, but WDATA was launched at that
        edge and reached D only during the high phase. The data of one cycle was then written into
@@ -166,8 +169,22 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - high
      - Each mismatch sample first writes each value over its opposite through sg13g2_buf_1 with
        a 400 MHz WL pulse and then runs the hold test. The samples run at ss as well as at tt.
-     - Pending as ``study:spec:write_under_mismatch``. It is not built, because the study benches
-       do not exist yet.
+     - The survival_mismatch bench of ``signoff/study.toml`` writes the opposite value and then
+       the value through each candidate's sg13g2_buf_1 with two 400 MHz enable pulses before the
+       hold, in every sample at tt (the locked rows) and at ss (the project's stretch rows
+       CAND_mismatch_ss). In the study's run lvff held in all 50 samples at tt and lost its value
+       in 3 of 50 at ss, so the case is real.
+   * - R1
+     - tgff and nedff both survive and tie at five sites. The plan breaks a tie on write energy,
+       which picks nedff by 4 %, but nedff's stored 0 rests about a PMOS threshold above VSS, and
+       it leaks 8.8 times as much as sg13g2_dlhq_1 at tt on its extracted netlist. px_bit_1 made
+       from it would miss the binding row word_leakage_vs_kit (at most 1.0).
+     - medium
+     - A tie between survivors goes first to the candidate that meets the library's binding rows
+       on the study's figures (leakage and delay against sg13g2_dlhq_1), and only then to the
+       lower write energy. The study names tgff (0.39 of the kit latch's leakage).
+     - The sequences bench of ``signoff/study.toml`` (the leakage_vs_kit stretch rows). The word
+       slice of the library, pending as ``plexbit:spec:word_leakage_vs_kit``, will bind it.
 
 Notes that were not faults
 ==========================

@@ -1,0 +1,209 @@
+=================================
+Storage candidate study: latches
+=================================
+
+The latch bit of the library, px_bit_1, is taken from six semi-static storage latches of the
+single-edge flip-flop comparison paper. Each is re-sized for sg13_lv devices at 1.2 V, drawn in
+the library frame with the project's generator, extracted by ``signoff`` and measured on its
+extracted netlist at tt, ss and ff beside the kit's sg13g2_dlhq_1 and sg13g2_dlhrq_1. The
+smallest candidate that survives at every corner becomes px_bit_1.
+
+Candidates
+==========
+
+Every candidate is a latch that is transparent while E = 1, with E_B = !E brought in as a second
+pin, as the word's shared px_wld_2 will supply it. QB is the inverse of the storage node S. S is
+a port of the study cells only, so that the hold margin bench can force it. The paper's figures
+are lost in the text copy, so each schematic (``study/NAME.spice``) is a reconstruction from the
+text, and its header quotes the sentences it rests on and names the reading that the text
+leaves open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 40 10 10
+
+   * - Cell
+     - Flip-flop in the paper
+     - Storage latch as drawn
+     - Devices
+     - Sites
+   * - tgff
+     - conventional transmission-gate flip-flop (section 2)
+     - transmission gate, inverter, clocked feedback inverter
+     - 8
+     - 5
+   * - passff
+     - Pass FF (section 2)
+     - transmission gate, inverter, PMOS half keeper from VDD gated by QB
+     - 5
+     - 4
+   * - piff
+     - Pass Isolation FF (section 2)
+     - as passff, with a PMOS on E in series with the keeper
+     - 6
+     - 5
+   * - aeff
+     - Area Efficient FF (section 2)
+     - transmission gate, two inverters, transmission gate feedback
+     - 8
+     - 6
+   * - lvff
+     - Low Voltage FF (section 2)
+     - NMOS pass device on E, two inverters, NMOS feedback on E_B
+     - 6
+     - 4
+   * - nedff
+     - the paper's own 10-transistor flip-flop (section 3)
+     - transmission gate, two inverters, PMOS feedback on E
+     - 7
+     - 5
+
+All candidates use one sizing rule, so that the comparison shows topology rather than tuning.
+Devices on the D-to-QB path are 0.50 µm wide (the forward PMOS 0.75 µm), and every other device is
+0.30 µm, the narrowest width that holds a contact. All lengths are 0.13 µm.
+
+Layout
+======
+
+Each cell is two kit rows tall on PxSite. Only poly crosses the VDD rail, so every net that two
+halves share goes over on a poly column. The input gate and the feedback that share S sit in the
+bottom half. The forward inverter sits in the top half, alone or with the second inverter, and
+takes S on a poly column from the bottom half, either its own gate line or a bridge beside the
+bottom rows that joins it over a poly bar in the top middle zone. QB goes back down on the gate
+line of the device it feeds.
+
+Where the input gate and a clocked feedback share S in one half, their gates cross (E over E_B at
+one column, E_B over E at the next). The poly of each column is cut in the middle zone, E is
+joined in poly across the gap between the columns and E_B in Metal1 above it. D and S then cross
+the middle zone in Metal2, which keeps Metal1 free for the gate contacts. In aeff the feedback
+gate's nfb meets the second inverter across a break in the diffusion, so that nfb can cross the
+middle zone in Metal1 at the break's centre, clear of every gate contact. That costs aeff a sixth
+site. No plan for a four-site tgff or piff was found. Their bottom rows hold three gates and a
+shared contact (1.63 µm), and the S bridge needs another 0.27 µm beside them.
+
+Every candidate passes the kit's DRC, LVS against its schematic and the LEF check in
+``signoff run signoff/study.toml``. The abstracts are written to ``build/lef`` and are not
+committed, because the candidates are not library cells.
+
+Benches
+=======
+
+Every input is driven through its own sg13g2_buf_1 from an ideal source with 100 ps edges. A
+candidate's E_B comes from a sg13g2_inv_1 on its buffered E, and that inverter's energy is
+counted, as the kit latch's internal clock inverters are. Every output carries one sg13g2_inv_1.
+The enable is a 400 MHz clock at 50 % duty, and D changes in the middle of the enable's low
+phase. The stimulus lives in ``plexbit/stimulus.py``.
+
+The candidates and the two kit latches run side by side in three benches of
+``signoff/study.toml``. Their decks are written by ``python3 -m plexbit.survival`` and
+``python3 -m plexbit.sequences`` and committed under ``benches/``, and a post script reads each
+run's data back (``plexbit/survival.py``, ``plexbit/sequences.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Bench
+     - What it measures
+   * - survival
+     - At tt, ss and ff. The stores test runs the paper's five sequences (section Simulation,
+       400 MHz) and reads QB at the end of each low phase against !D at vdd/2. The retention test
+       writes a 0 and a 1, each over its opposite, keeps them for 10 µs with E low and D at the
+       opposite level and then through 16 cycles of D toggling (one D edge a cycle), and reads S
+       and QB at vdd/2 at the end. The hold margin is the butterfly of QB = F(S) (S forced)
+       against S = G(QB) (QB forced) with E low, the lobe of a stored 0 taken at D = 1 and that
+       of a stored 1 at D = 0. It is the side of the largest square in the smaller lobe, and a
+       missing lobe is printed negative. The survivor count takes the candidates that store,
+       retain and hold 120 mV at that corner. The mismatch samples belong to another bench, so
+       they do not enter this count.
+   * - survival_mismatch
+     - The retention test alone, in every one of 50 mismatch samples at tt (the locked rows) and
+       at ss (the project's own stretch rows, after the second review's case S2).
+   * - sequences
+     - At tt, ss and ff, for the six candidates and both kit latches. D-to-Q from a D edge
+       placed a quarter period into the high phase, E-to-Q from the rising enable of the
+       sequence 0100000000000000, each the worse of its two output edges. Average power over the
+       16 cycles of each sequence, from the supply of the two input buffers and that of the
+       latch with its E_B inverter (the load inverter has a supply of its own). Leakage over the
+       last 100 ns of a 10 µs hold (as long as the retention test) with E low and D opposite,
+       the worse of a stored 0 and a 1, from the latch, its E_B inverter and the D pin.
+
+Checks of the figures
+---------------------
+
+Each kind of figure was held once to a second method (``tests/test_survival.py``,
+``tests/test_sequences.py``, runs of the schematics with the kit's models).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Figure
+     - Second method
+     - Agreement
+   * - Hold margin
+     - Seevinck's noise sources, in a closed loop of an S-forced and a QB-forced tgff at tt,
+       ramped until the state flips (``tests/cases/snm_seevinck.sp``)
+     - 501.5 against 501.8 mV and 474.1 against 474.6 mV, bound 10 mV
+   * - Power
+     - 50 fF on a stand-in's D behind the same sg13g2_buf_1, the power with it less the power
+       without it, against C vdd² times the rising D edges over 40 ns
+     - 3.4 to 4.1 % high (nominal 1.873 against 1.800 µW), bound 10 %
+   * - Delay
+     - an ideal switch behind a resistor, the slower edge on each output edge in turn, against
+       RC ln 2
+     - 0.7 to 2.1 % high
+   * - Leakage
+     - a known resistor across the stand-in's supply, from D to ground and from the supply to D
+     - within 0.01 %
+
+The retention check was also given latches with their keeper removed
+(``tests/cases/survival_dynamic_latch.spice`` and ``survival_dynamic_pass_latch.spice``). The
+pass-device latch without feedback loses its stored 1 at ss, as it must. Three cases are kept as
+listed misses, because the check reads S and QB only at vdd/2. The transmission-gate latch without
+feedback passes at ss, where its stored 0 settles at its leakage balance of about 0.52 V, 16 mV
+short of vdd/2. At tt neither dynamic latch loses its value within 10 µs, because a node drifts
+only about 0.12 V in that time at 25 C.
+
+Results
+=======
+
+.. include:: study_results.rst
+
+Every candidate stores every bit of the five sequences at every corner. passff and piff have no
+lobe for a stored 0, because nothing pulls S down once the gate closes, so their hold margin is
+negative at every corner, they lose a stored 0 at ss and every one of their 50 mismatch samples
+fails at ss. lvff survives at each corner with nominal devices, but its stored 1 rests at VDD less
+a threshold, and 3 of its 50 mismatch samples at ss lose it. That is the failure that the second
+review's case S2 anticipated, and lvff is also the slowest candidate (at ss its QB does not
+follow a D edge that comes a quarter period into the high phase, so the table has no D-to-Q
+figure there) and leaks 20 times as much as sg13g2_dlhq_1 at tt.
+
+tgff, aeff and nedff survive at every corner and in every mismatch sample at tt and ss. aeff needs
+six sites. tgff and nedff tie at five sites (18.14 µm²). The plan breaks a tie on write energy,
+and nedff writes for 4 % less (14.81 against 15.37 µW on the sequence 1010101010101010 at tt). It
+also leaks 22 times as much as tgff after the 10 µs hold (3.35 against 0.15 nW at tt), because
+its stored 0 rests about a PMOS threshold above VSS and leaves the forward inverter's NMOS partly
+on. That is 8.8 times the leakage of sg13g2_dlhq_1, while the library's binding row
+word_leakage_vs_kit allows at most 1.0 for a word of px_wld_2 and eight bits. tgff leaks 0.39
+times as much as sg13g2_dlhq_1.
+
+**The survivor is tgff**, which the library takes as px_bit_1. It ties nedff on area. The plan
+breaks ties on write energy alone, and the study puts the library's binding rows first, so the
+tie goes to tgff on leakage. The design review records the change as case R1. tgff's own
+figures at tt against sg13g2_dlhq_1 are 0.59 of its area, 0.65 of its power on the nominal
+sequence, 0.39 of its leakage and 0.59 of its worst delay, before the shared wordline driver's
+share of a word is added.
+
+The paper's Table 2 puts the Pass FF slowest and the LVFF fastest at 130 nm and 1.3 V. Here lvff
+is the slowest by far, because a single NMOS must pass a 1 at 1.2 V. The paper's percentages are
+context and no part of the choice.
+
+Run time
+--------
+
+One ``signoff run signoff/study.toml`` on this machine (8 cores, several runs at once) took
+3 minutes of wall time and 16 minutes of processor time. From the files of that run, a survival
+run took 52 to 70 s, a sequences run 44 to 47 s and a mismatch sample 7.6 s on average (13 s at
+most). The 100 mismatch samples are the largest share, and the stores part (30 instances over
+80 cycles) is most of a survival run.
