@@ -49,9 +49,9 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - D is held at the opposite level for the 10 µs (about 0.7 s a run) and toggles only for the
        16 cycles after it. One deck holds a 0-storing and a 1-storing instance.
      - The survival and survival_mismatch benches of ``signoff/study.toml`` hold for 10 µs with D
-       still and then toggle D for 16 cycles. In the study's run on this machine a survival run
-       took 52 to 70 s (most of it the sequences of the stores part) and a mismatch sample
-       7.6 s on average, as the storage candidate study document (Run time) gives. The library
+       still and then toggle D for 16 cycles. In CI held to two cores a survival run took 46 to
+       55 s (most of it the sequences of the stores part) and a mismatch sample 6.3 to 6.9 s on
+       average, as the storage candidate study document (Run time) gives. The library
        bit's bit_hold bench is pending as ``plexbit:spec:bit_hold_mismatch``.
    * - D3
      - All rows of the study configuration were stretch rows. Signoff fails a configuration of

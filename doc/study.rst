@@ -202,8 +202,10 @@ context and no part of the choice.
 Run time
 --------
 
-One ``signoff run signoff/study.toml`` on this machine (8 cores, several runs at once) took
-3 minutes of wall time and 16 minutes of processor time. From the files of that run, a survival
-run took 52 to 70 s, a sequences run 44 to 47 s and a mismatch sample 7.6 s on average (13 s at
-most). The 100 mismatch samples are the largest share, and the stores part (30 instances over
-80 cycles) is most of a survival run.
+``bash .ci/run`` on a clean clone with an empty HOME, held to two cores of this machine with
+``taskset -c 0,1``, took 10 min 42 s in all, and the spec check of ``signoff run
+signoff/study.toml`` took 527 s of it. From the files of that run, a survival run took 46 to
+55 s, a sequences run 45 to 50 s and a mismatch sample 6.3 s at tt and 6.9 s at ss on average
+(12 s at most). The 100 mismatch samples are the largest share, and the stores part (30
+instances over 80 cycles) is most of a survival run. The result tables of that run equal the
+committed ones.

@@ -28,12 +28,12 @@ def run_bench(tmp_path, rwl, rwlb):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (tmp_path / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     (tmp_path / "standin.sp").write_text(STANDIN.format(vdd=VDD, rwl=rwl, rwlb=rwlb))
     (tmp_path / "run.sp").write_text(
         "* wld_load bench on the stand-in\n"
         f".param vdd={VDD}\n"
-        ".option num_threads=1\n"
         f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
         f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
         ".include standin.sp\n"
