@@ -171,6 +171,8 @@ class Cell(Routes):
 
         # shift
         shift = None
+        if align and after:
+            raise self.error(f"row {row} takes align or after, not both")
         if align:
             mine, placed = align
             gate = next((i for i in items if i.kind == "gate" and i.column == mine), None)
@@ -245,7 +247,8 @@ class Cell(Routes):
 
     @staticmethod
     def at_end(items, item):
-        i = items.index(item)
+        """(left, right): whether a contact ends its diffusion on either side."""
+        i = next(k for k, other in enumerate(items) if other is item)
         return (i == 0 or items[i - 1].kind == "break", i == len(items) - 1 or items[i + 1].kind == "break")
 
     def contact_centre(self, items, item):

@@ -214,3 +214,9 @@ def test_pin_in_two_pieces_is_labelled_twice(tmp_path):
     cell = build(tmp_path, extra)
     labels = [s.text_string for s in cell.top.shapes(layer_index(cell.layout, "Metal1.text")).each()]
     assert labels.count("S") == 2
+
+
+def test_align_and_after_together_refused(tmp_path):
+    base = BASE.replace('align=("e", "eb"))', 'align=("e", "eb"), after="sx")')
+    with pytest.raises(draw.PlanError, match="align or after, not both"):
+        build(tmp_path, base=base)
