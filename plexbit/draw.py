@@ -540,23 +540,13 @@ class Cell(Routes):
 
     # Via1 and Metal2
 
-    def via1(self, track_x, track_y):
-        x, y = track_x * self.frame.track_x, track_y * self.frame.track_y
-        half = self.r("V1.a") // 2
-        self.box("Via1.drawing", x - half, y - half, x + half, y + half)
-        return db.Box(x - half, y - half, x + half, y + half)
-
     def metal2(self, net, track_x, track_from, track_to):
         """Vertical Metal2 on a track, between two Metal1 track heights, with vias at both ends."""
         x = track_x * self.frame.track_x
-        half_w = self.r("V1.a") // 2 + self.r("M2.c")
-        ends = [self.via1(track_x, t) for t in (track_from, track_to)]
-        y0 = min(e.bottom for e in ends) - self.r("M2.c1")
-        y1 = max(e.top for e in ends) + self.r("M2.c1")
+        ends = [(x, t * self.frame.track_y) for t in (track_from, track_to)]
         for end in ends:
-            self.box("Metal1.drawing", end.left - self.r("V1.c"), end.bottom - self.r("V1.c1"),
-                     end.right + self.r("V1.c"), end.top + self.r("V1.c1"), net=net)
-        return self.box("Metal2.drawing", x - half_w, y0, x + half_w, y1, net=net)
+            self.via(net, *end)
+        return self.wire(net, "Metal2", *ends, width=self.landing("Metal2"))
 
     # pins
 

@@ -1,9 +1,9 @@
 """Wires, vias and poly of a Plexbit cell, each drawn with its net, and the net check of a plan.
 
 Every Metal1, Metal2 and GatPoly shape that the generator draws carries a net. Before a cell is
-written, the shapes of each net are merged and held against those of every other net: overlap is a
-short, and a gap under the layer's space rule is refused as well, so a plan that would short or
-break a spacing rule never reaches the kit's DRC.
+written, the shapes of each net are merged and held against those of every other net. An overlap
+is refused as a short, and so are a gap under the layer's space rule, a notch inside one net and
+a piece under the area rule, so that such a plan never reaches the kit's DRC.
 """
 
 import itertools
@@ -26,10 +26,6 @@ class Routes:
     def level(self, k):
         """y of routing level k, counted in half Metal1 tracks from the cell's bottom edge."""
         return k * self.frame.track_y // 2
-
-    def track(self, k):
-        """x of Metal2 track k."""
-        return k * self.frame.track_x
 
     def wire(self, net, layer, *points, width=None):
         """A rectilinear path of minimum-width boxes through points (x, y) in database units."""

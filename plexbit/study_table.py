@@ -22,6 +22,8 @@ MISMATCH_CORNERS = ("tt", "ss")
 SAMPLES = 50
 KIT = {"dlhq": "sg13g2_dlhq_1", "dlhrq": "sg13g2_dlhrq_1"}
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+# the sequences post names each delay that it leaves out, and nothing else may stand in a post.log
+LEFT_OUT = re.compile(r"^sequences: no \w+, because ")
 
 
 class TableError(ValueError):
@@ -34,12 +36,13 @@ def read_post(path):
     if not path.is_file():
         raise TableError(f"{path} is missing, so that run left no figures")
     found = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or LEFT_OUT.match(line):
             continue
-        match = FIGURE.match(line.strip())
+        match = FIGURE.match(line)
         if not match:
-            continue
+            raise TableError(f"{path}, line {number}: cannot read {line[:80]!r}")
         found[match.group(1)] = float(match.group(2))
     if not found:
         raise TableError(f"{path} holds no figure")

@@ -61,7 +61,8 @@ def test_metal2_route_near_rail_refused(tmp_path):
 
 def test_metal2_route_clear_of_rails(tmp_path):
     cell = plan_cell(tmp_path, extra="cell.metal2(\"Y\", 3, 2, 4)")
-    assert len(shapes(cell, "Metal2.drawing")) == 1
+    metal2 = db.Region([s.polygon for s in shapes(cell, "Metal2.drawing")]).merged()
+    assert metal2.count() == 1
     assert len(shapes(cell, "Via1.drawing")) == 2
 
 

@@ -66,9 +66,26 @@ def test_missing_post_log_fails(tmp_path):
 
 def test_post_log_without_figures_fails(tmp_path):
     run = fake_run(tmp_path)
-    (run / "spec" / "survival" / "tt" / "post.log").write_text("ngspice: Simulation interrupted\n")
+    (run / "spec" / "survival" / "tt" / "post.log").write_text("\n")
     with pytest.raises(study_table.TableError, match="holds no figure"):
         study_table.load(run)
+
+
+def test_garbled_post_log_fails(tmp_path):
+    run = fake_run(tmp_path)
+    with open(run / "spec" / "survival" / "tt" / "post.log", "a") as log:
+        log.write("ngspice: Simulation interrupted\n")
+    with pytest.raises(study_table.TableError, match="line .*: cannot read"):
+        study_table.load(run)
+
+
+def test_left_out_delay_is_shown_as_none(tmp_path):
+    run = fake_run(tmp_path)
+    log = run / "spec" / "sequences" / "ss" / "post.log"
+    kept = [line for line in log.read_text().splitlines() if not line.startswith("lvff_d_to_q_ps")]
+    log.write_text("\n".join(kept + ["sequences: no lvff_d_to_q_ps, because the output did not follow"]) + "\n")
+    rows = study_table.corner_rows(study_table.load(run))
+    assert next(row for row in rows if row[0] == "lvff")[1] == "none"
 
 
 def test_missing_figure_fails(tmp_path):
