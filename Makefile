@@ -1,9 +1,13 @@
 # Plexbit: build the library from source, test it and run sign-off
 
-PYTHON ?= python3
+# the project's own Python, made on first use: the kit's klayout module and pytest
+HOST_PYTHON ?= python3
+VENV := build/venv
+VENV_READY := $(VENV)/.installed
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-CELLS := px_wld_2
+CELLS := px_wld_2 px_rdrv_1
 STUDY := tgff_latch passff_latch piff_latch aeff_latch lvff_latch nedff_latch
 SOURCES := $(wildcard plexbit/*.py) rules/sg13g2.toml
 
@@ -12,7 +16,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/px_site.lef
 STUDY_GDS := $(STUDY:%=build/study/gds/%.gds)
 STUDY_LEF := $(STUDY:%=build/study/lef/%.lef)
 
-.PHONY: all gds lef study study-results views test unit signoff pending clean
+.PHONY: all gds lef study study-results views test unit signoff pending clean venv
 .DELETE_ON_ERROR:
 
 all: gds lef study
@@ -20,29 +24,37 @@ all: gds lef study
 gds: $(GDS)
 lef: $(LEF)
 
+venv: $(VENV_READY)
+
+$(VENV_READY): pyproject.toml
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -e ".[test]"
+	touch $@
+
 # candidate latches of the storage study, drawn but not part of the library
 study: $(STUDY_GDS) $(STUDY_LEF) build/lef/px_site.lef
 
-$(STUDY_GDS): build/study/gds/%.gds: study/%.spice study/%.py $(SOURCES)
+$(STUDY_GDS): build/study/gds/%.gds: study/%.spice study/%.py $(SOURCES) | $(VENV_READY)
 	$(PYTHON) -m plexbit draw $* --cells-dir study --out build/study/gds
 
-$(STUDY_LEF): build/study/lef/%.lef: build/study/gds/%.gds study/%.py
+$(STUDY_LEF): build/study/lef/%.lef: build/study/gds/%.gds study/%.py | $(VENV_READY)
 	$(PYTHON) -m plexbit lef $* --cells-dir study --gds build/study/gds --out build/study/lef
 
-build/gds/%.gds: cells/%.spice cells/%.py $(SOURCES)
+build/gds/%.gds: cells/%.spice cells/%.py $(SOURCES) | $(VENV_READY)
 	$(PYTHON) -m plexbit draw $*
 
-build/lef/%.lef: build/gds/%.gds cells/%.py
+build/lef/%.lef: build/gds/%.gds cells/%.py | $(VENV_READY)
 	$(PYTHON) -m plexbit lef $*
 
-build/lef/px_site.lef: $(SOURCES)
+build/lef/px_site.lef: $(SOURCES) | $(VENV_READY)
 	$(PYTHON) -m plexbit site-lef
 
 # committed views, renewed from the build
 views: lef
 	cp $(LEF) lef/
 
-unit:
+unit: | $(VENV_READY)
 	$(PYTHON) -m pytest -q
 
 signoff: all
@@ -59,5 +71,5 @@ clean:
 	rm -rf build
 
 # result tables of the study, from the last signoff run of signoff/study.toml
-study-results:
+study-results: | $(VENV_READY)
 	$(PYTHON) -m plexbit.study_table build/signoff/study doc/study_results.rst

@@ -127,7 +127,9 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - The block gets a dedicated track file, 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5.
        Pins are Metal1 strips, as in the kit cells.
      - Partly covered. The generator places each pin strip on the nearest Metal2 track, wide
-       enough for a Via1 to land there, and ``tests/test_draw.py`` tests this. The track file of
+       enough for a Via1 to land there, or adds a landing on a track crossing where the pin's
+       metal cannot be centred on a track. ``tests/test_draw.py`` finds a landing on a Metal2
+       track and a Metal1 track for every signal pin of px_wld_2 and px_rdrv_1. The track file of
        the block and the routed block are pending as ``plexbit:routed``.
    * - D11
      - Where a power strap crosses a row, the grid drops a via stack onto the Metal1 rail, and
@@ -137,9 +139,10 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - No Metal2 or higher metal is drawn within 0.6 µm of the centre line of a rail. The two
        halves of a cell are joined by poly across the VDD rail.
      - The keep-out tests in ``tests/test_frame.py`` place Metal2 just inside and just outside
-       the keep-out, and the shape inside must be refused. px_wld_2 joins its halves by a poly
-       column across the VDD rail and has no Metal2. LVS of the routed block is pending as
-       ``plexbit:routed``.
+       the keep-out, and the shape inside must be refused. px_wld_2 and px_rdrv_1 join their
+       halves by poly columns across the VDD rail and have no Metal2, and
+       ``tests/test_draw.py`` runs the keep-out check on both drawn cells. LVS of the routed block
+       is pending as ``plexbit:routed``.
    * - D12
      - The ORFS floorplan step runs eliminate_dead_logic, which takes only one three-state driver
        of a net as its driver and removes the logic behind the others. A kit-only 8x8 array with

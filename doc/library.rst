@@ -38,7 +38,8 @@ Frame
        each row's Activ held to its rail side
    * - Pins
      - Metal1 strips on the nearest 0.48 um Metal2 track, at least the kit's 0.23 um wide, and
-       wide enough for a Via1 landing on that track, with the label on Metal1 text
+       wide enough for a Via1 landing on that track, or Metal1 with such a landing at a crossing
+       of a Metal2 and a Metal1 track, with the label on Metal1 text
    * - Boundary
      - prBoundary at the cell outline
 
@@ -76,7 +77,13 @@ neighbour's poly keeps Gat.b. Poly bars join columns at a level and extend both 
 and a free column can be placed beside a row or at a cell side to carry a net across the VDD rail.
 ``wire`` draws a rectilinear Metal1 or Metal2 path through given points, ``via`` and ``via_on``
 draw a Via1 with both landings (``via_on`` on a contact bar, as near the middle zone as the rail
-keep-out allows), and a strip still joins the contacts of one net that lie in one column. Before
+keep-out allows), and ``landing_at`` draws the Metal1 of a pin where the router's Via1 lands on a
+track crossing. A strip covers the contacts of one net in one half on the Metal2 track nearest
+them. Where the net's contacts lie in two columns, as at the output of a NAND, given a level the
+strip reaches down or up to it and each contact of the other column joins it by ``ell``, an
+L-shaped Metal1 route that leaves a shape along its centre line and turns once into the other. A
+gate contact can also be moved ``beside`` a neighbouring column, just far enough for the two
+polys to keep Gat.b. Before
 a cell is written, the shapes of each net on Metal1, Metal2 and GatPoly are merged and held
 against every other net. An overlap is refused as a short, and a gap under M1.b, M2.b or Gat.b,
 a notch under the same rule inside one net and a piece under the area rule are refused as well.
@@ -195,12 +202,200 @@ ideal switch behind a resistor stands in for each output, so that each edge is a
 a 20 to 80 % time of RC ln 4 and a delay of RC ln 2. The test runs with the slower resistor on
 WL and then on WL_B, so that a worst taken from the wrong edge or output would show.
 
+px_rdrv_1
+=========
+
+The read-port driver puts one bit onto a read bitline that the other rows of the column share.
+It is a clocked inverter, Z = not A while RE = 1 and RE_B = 0, and Z floats while RE = 0 and
+RE_B = 1. RE and RE_B come from the word's read-enable driver, so the cell has no inverter of its
+own, and the sign-off configuration declares the pair ``legal``.
+
+Every idle row of a column loads the bitline with its Z, so the order of the two series stacks is
+chosen for the least Z capacitance with the driver off. The enable devices (XMN2 on RE, XMP2 on
+RE_B) sit next to Z and the A devices next to the rails. An idle driver then shows the bitline only
+the drains of two devices that are off, and the inner nodes nn and np stay behind them. With A
+next to Z, as in sg13g2_einvn_2, the A device that is on joins an inner node to Z.
+
+Both stacks lie in the bottom half, the NMOS stack in nb and the PMOS stack in pb, with Z at
+their right end. RE and RE_B share one poly line, cut in the middle zone. RE is contacted there,
+beside A's poly, and reaches its Metal1 track by an L. A and RE_B run across the VDD rail and are
+contacted in the top half, which holds no device. Z joins its two drains right of the RE contact
+and offers a Via1 landing on track 2. The cell is three sites wide and has no Metal2.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - A
+     - input
+     - data, from the bit's QB
+   * - RE
+     - input
+     - read enable, Z is driven while RE = 1
+   * - RE_B
+     - input
+     - complement of RE
+   * - Z
+     - output
+     - not A while enabled, high impedance otherwise, onto the read bitline
+   * - VDD, VSS
+     - supply
+     - middle rail, and both outer rails
+
+.. list-table:: Devices (``cells/px_rdrv_1.spice``)
+   :header-rows: 1
+   :widths: 15 20 20 15 30
+
+   * - Device
+     - Type
+     - W (um)
+     - Gate
+     - Row, position
+   * - XMN1
+     - sg13_lv_nmos
+     - 0.70
+     - A
+     - nb, next to VSS
+   * - XMN2
+     - sg13_lv_nmos
+     - 0.70
+     - RE
+     - nb, next to Z
+   * - XMP1
+     - sg13_lv_pmos
+     - 1.24
+     - A
+     - pb, next to VDD
+   * - XMP2
+     - sg13_lv_pmos
+     - 1.24
+     - RE_B
+     - pb, next to Z
+
+The PMOS stack takes the full height that the NWell edge leaves in pb. The NMOS stack was
+narrowed from that limit (0.96 um) to 0.70 um in schematic runs of the bitline bench. Its
+falling edge had margin, and the smaller A and Z capacitance sped up the rising edge, which is
+the slower one.
+
+The bench ``benches/rdrv_bitline.sp`` runs on the extracted netlists, with every input driven by
+sg13g2_buf_1 from an ideal source. The off capacitance is the charge that a source delivers to Z
+over a 1 ns ramp from 0 to vdd and back, over the swing, with the driver off and A at 0 and at 1.
+The larger of the four values is taken for each cell. The delay is that of an enabled driver on a
+bitline of seven idle drivers of the same cell, 60 um of Metal2 in eight segments of 7.5 um (one
+row each) and one sg13g2_inv_1 at the far end. It runs from A at the driver's pin to Z at the far
+end, at half the supply, and the worst of the two Z edges and two states of the idle drivers' A
+is taken. The wire has 0.515 ohm and 0.0930 fF per um. These come from the SG13G2 standard-cell
+technology LEF, layer Metal2 at its 0.20 um width, as RPERSQ 0.103 ohm, CPERSQDIST 1.81e-5 pF/um²
+and EDGECAPACITANCE 4.47e-5 pF/um on each edge.
+
+The figures below are from ``signoff run signoff/plexbit.toml`` on 2026-12-19 (extracted
+netlists, ngspice 45).
+
+.. list-table:: Results
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - Unit
+   * - Area
+     - 10.89
+     - 10.89
+     - um²
+   * - Wiring capacitance (extracted)
+     - 1.57
+     - 1.57
+     - fF
+   * - Z capacitance off, px_rdrv_1
+     - 1.79
+     - 1.88
+     - fF
+   * - Z capacitance off, sg13g2_einvn_2
+     - 5.86
+     - 5.89
+     - fF
+   * - Off capacitance ratio (at most 1.0)
+     - 0.31
+     - 0.32
+     -
+   * - A to Z rise / fall, px_rdrv_1
+     - 148 / 132
+     - 240 / 225
+     - ps
+   * - A to Z rise / fall, sg13g2_einvn_2
+     - 170 / 129
+     - 272 / 216
+     - ps
+   * - Delay ratio, worst edges (at most 1.25)
+     - 0.87
+     - 0.88
+     -
+
+The kit states 6.0 fF for sg13g2_einvn_2's Z, and the bench reads 5.86 fF at tt. sg13g2_einvn_2 is
+a two-finger cell with about twice the drive of px_rdrv_1, but on this bitline the load of seven
+idle drivers dominates, and px_rdrv_1's idle drivers load it three times less. sg13g2_einvn_2's
+slow edge is the rising one with the idle drivers' A at 1, when each idle driver's on NMOS joins
+its inner node to the bitline.
+
+The bench's figures are checked in ``tests/test_bitline.py``. Ideal stand-ins, a switched
+conductance behind a known resistance with a known capacitor on Z, run through the deck, and the
+delays are held within 2 % to ln 2 times the Elmore constant of driver, line and loads, with the
+slower resistance on the rising and then on the falling Z edge. The off capacitance is held
+within 10 % to a second method on the same schematic netlist, a small-signal AC run of each cell
+held off at five Z biases from 0 to vdd, averaged over the swing by Simpson's rule. On
+2026-12-19 that run gave 1.568 fF against the bench's 1.569 fF for px_rdrv_1, and 5.83 fF against
+5.72 fF for sg13g2_einvn_2. The measuring code is tested on made-up logs with ratios just past
+each limit, unequal edges, idle states and A states in both orders, and broken logs that must
+fail.
+
+The order of the stacks was compared on the schematics, with the same devices turned over so that
+A sits next to Z (``tests/cases/px_rdrv_1_a_next_to_z.spice``). Both ran through the bitline bench
+with ngspice 45 on 2026-12-19, at tt with the deck of ``tests/test_bitline.py`` and at ss with
+the same deck on the ss models and 125 C. These are schematic figures, without the layout's
+wiring.
+
+.. list-table:: Stack order, schematic netlists
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Enable next to Z
+     - A next to Z
+     - Unit
+   * - Z capacitance off, tt
+     - 1.57
+     - 3.77
+     - fF
+   * - Worst A-to-Z delay on the bitline, tt
+     - 151
+     - 202
+     - ps
+   * - Z capacitance off, ss
+     - 1.65
+     - 3.80
+     - fF
+   * - Worst A-to-Z delay on the bitline, ss
+     - 243
+     - 347
+     - ps
+
+On this bitline the order costs no delay, because the seven idle drivers are most of the load
+and the chosen order halves their capacitance. With A next to Z the delay ratio would have been
+1.25 at tt and 1.35 at ss, past the limit. The order's own cost is an inner node that must swing
+with Z. When A falls, XMP1 charges np as well as Z, and the rising edge is the slower one (148
+against 132 ps at tt, extracted). A driver with a light load would see this, but the
+specification's bitline does not.
+
 Cells not drawn yet
 ===================
 
 The candidate study (see the storage candidate study document) picked tgff for px_bit_1: a
 transmission gate, the forward inverter and a clocked feedback inverter, five sites in the study's
-drawing. px_bit_1 and px_rdrv_1 are not drawn in the library yet. One rule from the second review
+drawing. px_bit_1 is not drawn in the library yet. One rule from the second review
 of the plan is part of px_bit_1's plan already. QB is its output and also drives its feedback, so
 its setup and minimum pulse width are measured with QB at its largest characterised load, that
 load is published as QB's max_capacitance, and a write only counts when the stored state is right

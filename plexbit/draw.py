@@ -189,7 +189,7 @@ class Cell(Routes):
             net, track = contact_on_track
             first = next(i for i in items if i.kind == "contact" and i.net == net)
             centre = self.contact_centre(items, first)
-            shift = track * self.frame.track_x - centre
+            shift = self.track(track) - centre
         if shift is None:
             shift = self.r("Act.b") // 2
         for item in items:
@@ -331,11 +331,12 @@ class Cell(Routes):
                              f"middle zone, {um(zone_low)} to {um(zone_high)}")
         return y
 
-    def poly_contact(self, column, half, track=None, level=None):
+    def poly_contact(self, column, half, track=None, level=None, beside=None):
         """Gate contact on a column in a half's middle zone.
 
         track puts it on a Metal2 track with a poly stub from the column; level puts it at that
-        routing level rather than on the track nearest the zone's centre.
+        routing level rather than on the track nearest the zone's centre; beside=COLUMN moves it
+        away from that column's poly until the two keep Gat.b.
         """
         zone_low, zone_high = self.middle_zone(half)
         c = self.r("Cnt.a")
@@ -350,7 +351,11 @@ class Cell(Routes):
             pitch = self.frame.track_y
             on_track = round(centre / pitch) * pitch
             y = on_track if low <= on_track <= high else centre
-        x = self.columns[column] if track is None else track * self.frame.track_x
+        x = self.columns[column] if track is None else self.track(track)
+        if beside is not None:
+            clear = self.gate_length() // 2 + self.r("Gat.b") + c // 2 + self.r("Cnt.d")
+            other = self.columns[beside]
+            x = max(x, other + clear) if other < x else min(x, other - clear)
         # a pad beside the cell side moves in, so that a neighbour's poly keeps Gat.b from it
         inset = self.r("Gat.b") // 2 + c // 2 + self.r("Cnt.d")
         x = min(max(x, inset), self.width - inset)
@@ -478,75 +483,6 @@ class Cell(Routes):
     def contacts_of(self, net, half):
         return [item for row, items in self.rows.items() if HALF[row] == half
                 for item in items if item.kind == "contact" and item.net == net]
-
-    def strip(self, net, half):
-        """Vertical Metal1 strip over a net's contacts in one half, on the nearest Metal2 track."""
-        items = self.contacts_of(net, half)
-        if not items:
-            raise PlanError(f"{self.name}: no contact of {net} in the {half} half")
-        left = min(i.bar.left for i in items)
-        right = max(i.bar.right for i in items)
-        if len({c.center().x for i in items for c in i.contacts}) > 1:
-            raise PlanError(f"{self.name}: contacts of {net} in the {half} half are not in one "
-                            f"column, so one strip cannot join them")
-        low = min(i.bar.bottom for i in items)
-        high = max(i.bar.top for i in items)
-        pitch = self.frame.track_x
-        track = round((left + right) / 2 / pitch) * pitch
-        landing = self.via_landing_half_width()
-        half_w = max(dbu(kit.pin_width()) // 2, landing, track - left, right - track)
-        return self.box("Metal1.drawing", track - half_w, low, track + half_w, high, net=net)
-
-    def via_landing_half_width(self):
-        return self.r("V1.a") // 2 + self.r("V1.c")
-
-    def via_on(self, net, row, which=0):
-        """A Via1 on the contact bar of net in row, as near the middle zone as the rail keep-out
-        allows; returns its centre."""
-        bar = self.contact(net, row, which).bar
-        landing = self.r("V1.a") // 2 + self.r("M2.c1")
-        rail = {"nb": 0, "pb": self.frame.row, "pt": self.frame.row, "nt": self.frame.height}[row]
-        if row in ("nb", "pt"):
-            y = max(bar.center().y, rail + self.frame.keepout + landing)
-        else:
-            y = min(bar.center().y, rail - self.frame.keepout - landing)
-        x = bar.center().x
-        self.via(net, x, y)
-        return x, y
-
-    def pad_metal(self, column, half, on_track=False):
-        """Metal1 over a gate contact, large enough for the area rule and, on a track, a Via1."""
-        contact, net = self.pads[(column, half)]
-        endcap = self.r("M1.c1")
-        box = contact.enlarged(endcap, self.r("M1.c"))
-        if on_track:
-            landing = db.Box(contact.center().x - self.via_landing_half_width(),
-                             contact.center().y - self.r("V1.a") // 2 - self.r("V1.c1"),
-                             contact.center().x + self.via_landing_half_width(),
-                             contact.center().y + self.r("V1.a") // 2 + self.r("V1.c1"))
-            box = box + landing
-        return self.box("Metal1.drawing", *self.min_area(box, 0), net=net)
-
-    def join(self, first, second):
-        """Horizontal Metal1 from one box to another at the second's height."""
-        y0, y1 = second.bottom, second.top
-        if first.right <= second.left:
-            x0, x1 = first.right - self.r("M1.a"), second.left + self.r("M1.a")
-        else:
-            x0, x1 = second.right - self.r("M1.a"), first.left + self.r("M1.a")
-        if not (first.bottom <= y0 and y1 <= first.top):
-            raise PlanError(f"{self.name}: join at y {um(y0)} leaves the first shape")
-        return self.box("Metal1.drawing", x0, y0, x1, y1, net=self.net_of(first))
-
-    # Via1 and Metal2
-
-    def metal2(self, net, track_x, track_from, track_to):
-        """Vertical Metal2 on a track, between two Metal1 track heights, with vias at both ends."""
-        x = track_x * self.frame.track_x
-        ends = [(x, t * self.frame.track_y) for t in (track_from, track_to)]
-        for end in ends:
-            self.via(net, *end)
-        return self.wire(net, "Metal2", *ends, width=self.landing("Metal2"))
 
     # pins
 

@@ -10,7 +10,8 @@ import itertools
 
 import klayout.db as db
 
-from plexbit.frame import um
+from plexbit import kit
+from plexbit.frame import dbu, um
 
 # layer: (width rule, space rule, area rule)
 NET_RULES = {
@@ -41,6 +42,114 @@ class Routes:
             boxes.append(self.box(f"{layer}.drawing", min(x0, x1) - half, min(y0, y1) - half,
                                   max(x0, x1) + half, max(y0, y1) + half, net=net))
         return boxes
+
+    def track(self, k):
+        """x of vertical Metal2 track k, counted from the cell's left side."""
+        return k * self.frame.track_x
+
+    def landing_box(self, x, y):
+        """The Metal1 that a Via1 at (x, y) needs, endcaps above and below."""
+        half = self.r("V1.a") // 2
+        return db.Box(x - half - self.r("V1.c"), y - half - self.r("V1.c1"),
+                      x + half + self.r("V1.c"), y + half + self.r("V1.c1"))
+
+    def landing_at(self, net, x, y):
+        """Metal1 of a pin where the router's Via1 lands, at a track crossing."""
+        box = self.landing_box(x, y)
+        return self.box("Metal1.drawing", box.left, box.bottom, box.right, box.top, net=net)
+
+    def pad_metal(self, column, half, on_track=False, upright=False):
+        """Metal1 over a gate contact, large enough for the area rule and, on a track, a Via1.
+
+        upright puts the endcaps above and below and leaves the area to a wire that meets it."""
+        contact, net = self.pads[(column, half)]
+        if upright:
+            box = contact.enlarged(self.r("M1.c"), self.r("M1.c1"))
+            return self.box("Metal1.drawing", box.left, box.bottom, box.right, box.top, net=net)
+        box = contact.enlarged(self.r("M1.c1"), self.r("M1.c"))
+        if on_track:
+            box = box + self.landing_box(contact.center().x, contact.center().y)
+        return self.box("Metal1.drawing", *self.min_area(box, 0), net=net)
+
+    def strip(self, net, half, level=None):
+        """Vertical Metal1 over a net's contacts in one half, on the Metal2 track nearest the
+        column that holds most of them. Contacts in another column join it by an L that runs at
+        a routing level of the middle zone."""
+        items = self.contacts_of(net, half)
+        if not items:
+            raise self.error(f"no contact of {net} in the {half} half")
+        columns = {}
+        for item in items:
+            columns.setdefault(item.contacts[0].center().x, []).append(item)
+        if len(columns) > 1 and level is None:
+            raise self.error(f"contacts of {net} in the {half} half are not in one column; "
+                             f"a level joins them")
+        pitch = self.frame.track_x
+
+        def nearest(x):
+            return round(x / pitch) * pitch
+
+        main = max(columns, key=lambda x: (len(columns[x]), -abs(x - nearest(x)), -x))
+        bars = [i.bar for i in columns[main]]
+        left, right = min(b.left for b in bars), max(b.right for b in bars)
+        low, high = min(b.bottom for b in bars), max(b.top for b in bars)
+        if len(columns) > 1:
+            y = self.zone_y(half, level, self.r("M1.b") + self.r("M1.a") // 2)
+            low, high = min(low, y - self.r("M1.a") // 2), max(high, y + self.r("M1.a") // 2)
+        track = nearest((left + right) // 2)
+        landing = self.r("V1.a") // 2 + self.r("V1.c")
+        half_w = max(dbu(kit.pin_width()) // 2, landing, track - left, right - track)
+        strip = self.box("Metal1.drawing", track - half_w, low, track + half_w, high, net=net)
+        for x in sorted(columns) if len(columns) > 1 else ():
+            for item in columns[x] if x != main else ():
+                self.ell(net, item.bar, strip, y)
+        return strip
+
+    def ell(self, net, first, second, y=None):
+        """L-shaped Metal1 from box first to box second: along first's centre line to y (the
+        second's centre by default), then across into the second. Returns its boxes."""
+        x0, y0 = first.center().x, first.center().y
+        x1 = second.center().x
+        y = second.center().y if y is None else y
+        if not second.contains(db.Point(x1, y)):
+            raise self.error(f"L of {net} at y {um(y)} does not end in the shape at "
+                             f"{um(second.left)},{um(second.bottom)}")
+        points = [(x0, y0), (x0, y), (x1, y)]
+        points = [p for k, p in enumerate(points) if k == 0 or p != points[k - 1]]
+        return self.wire(net, "Metal1", *points)
+
+    def join(self, first, second):
+        """Horizontal Metal1 from one box to another at the second's height."""
+        y0, y1 = second.bottom, second.top
+        if first.right <= second.left:
+            x0, x1 = first.right - self.r("M1.a"), second.left + self.r("M1.a")
+        else:
+            x0, x1 = second.right - self.r("M1.a"), first.left + self.r("M1.a")
+        if not (first.bottom <= y0 and y1 <= first.top):
+            raise self.error(f"join at y {um(y0)} leaves the first shape")
+        return self.box("Metal1.drawing", x0, y0, x1, y1, net=self.net_of(first))
+
+    def via_on(self, net, row, which=0):
+        """A Via1 on the contact bar of net in row, as near the middle zone as the rail keep-out
+        allows; returns its centre."""
+        bar = self.contact(net, row, which).bar
+        landing = self.r("V1.a") // 2 + self.r("M2.c1")
+        rail = {"nb": 0, "pb": self.frame.row, "pt": self.frame.row, "nt": self.frame.height}[row]
+        if row in ("nb", "pt"):
+            y = max(bar.center().y, rail + self.frame.keepout + landing)
+        else:
+            y = min(bar.center().y, rail - self.frame.keepout - landing)
+        x = bar.center().x
+        self.via(net, x, y)
+        return x, y
+
+    def metal2(self, net, track_x, track_from, track_to):
+        """Vertical Metal2 on a track, between two Metal1 track heights, with vias at both ends."""
+        x = self.track(track_x)
+        ends = [(x, t * self.frame.track_y) for t in (track_from, track_to)]
+        for end in ends:
+            self.via(net, *end)
+        return self.wire(net, "Metal2", *ends, width=self.landing("Metal2"))
 
     def landing(self, layer):
         """Width of a Via1 landing on Metal1 or Metal2, for wires that carry vias."""

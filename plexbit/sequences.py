@@ -7,12 +7,9 @@ hold a 0 and a 1 with the enable low. ngspice prints edge delays and mean curren
 windows, and `measure` turns them into delays, powers, leakages and ratios to sg13g2_dlhq_1.
 """
 
-import math
-import os
-import re
 import sys
-from pathlib import Path
 
+from plexbit.log import MeasureError, log_text, read_log, report, supply
 from plexbit.stimulus import EDGE_NS, PERIOD_NS, SEQUENCES, data_pwl, enable_pulse, pwl
 
 CANDIDATES = ("tgff", "passff", "piff", "aeff", "lvff", "nedff")
@@ -42,10 +39,6 @@ TSTEP_NS = 20.0
 OPTIONS = "trtol=1 xmu=0.45"
 
 SUPPLIES = ("buf", "cell")
-
-
-class MeasureError(ValueError):
-    pass
 
 
 def cycle_ns(k):
@@ -189,13 +182,6 @@ def deck():
 
 # reading the log
 
-VALUE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(\S*)", re.M)
-FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I | re.M)
-NO_TARGET = re.compile(r"^\s*error: measure\s+(\S+)\s+trig\(TARG\)\s*:\s*out of interval", re.I | re.M)
-ERROR = re.compile(r"^\s*(?:error|fatal)\b(?!:?\s+measure\b).*", re.I | re.M)
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
 def names_of(cell):
     """The measures of one cell, by the figure they make."""
     names = {"d_to_q": [f"{cell}_dq_rise", f"{cell}_dq_fall"],
@@ -204,43 +190,6 @@ def names_of(cell):
         names[f"power_{name}"] = [f"{cell}_i{supply}_{name}" for supply in SUPPLIES]
     names["leakage"] = [f"{cell}_{kind}_hold{stored}" for stored in (0, 1) for kind in ("icell", "pdpin")]
     return names
-
-
-def read_log(text, names, delays=()):
-    """{name: value} of the named measures. A delay among delays whose output never crossed after
-    its trigger reads as infinite. Any other failed measure among the names, an ngspice error, or a
-    name that is missing, printed twice or not a finite number raises MeasureError."""
-    failed = {(a or b).lower() for a, b in FAILED.findall(text)} & set(names)
-    endless = {name.lower() for name in NO_TARGET.findall(text)} & failed & set(delays)
-    if failed - endless:
-        raise MeasureError(f"ngspice measures failed: {', '.join(sorted(failed - endless))}")
-    if error := ERROR.search(text):
-        raise MeasureError(f"ngspice: {error[0].strip()[:200]}")
-    found = {}
-    for name, word in VALUE.findall(text):
-        found.setdefault(name.lower(), []).append(word)
-    values, problems = {name: math.inf for name in endless}, []
-    for name in names:
-        words = [word for word in found.get(name, []) if not (name in endless and word == "failed")]
-        if name in endless and not words:
-            continue
-        if len(words) != 1 or name in endless:
-            problems.append(f"{name} printed {len(words)} times")
-        elif not NUMBER.fullmatch(words[0]) or not math.isfinite(float(words[0])):
-            problems.append(f"{name} = {words[0]!r} is not a number")
-        else:
-            values[name] = float(words[0])
-    if problems:
-        more = f" and {len(problems) - 3} more" if len(problems) > 3 else ""
-        raise MeasureError("; ".join(problems[:3]) + more)
-    return values
-
-
-def supply(values):
-    vdd = values["supply_v"]
-    if not 0.5 < vdd < 2.0:
-        raise MeasureError(f"supply_v = {vdd} V is not a supply of this kit")
-    return vdd
 
 
 def delay_ps(values, names):
@@ -314,10 +263,6 @@ def unfollowed(figures, cells=CELLS):
             if f"{cell}_{kind}_ps" not in figures]
 
 
-def report(figures):
-    return "".join(f"{name} = {value:.10g}\n" for name, value in figures.items())
-
-
 def main(argv=None):
     """Print the deck (argument deck), or the figures of a log: the one named, else
     $SIGNOFF_DIR/run.log. Exits 1 with no figure when the log cannot be read."""
@@ -326,15 +271,7 @@ def main(argv=None):
         sys.stdout.write(deck())
         return 0
     try:
-        if argv:
-            log = Path(argv[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise MeasureError("name a log, or set SIGNOFF_DIR")
-        if not log.is_file():
-            raise MeasureError(f"{log} does not exist")
-        figures = measure(log.read_text(errors="replace"))
+        figures = measure(log_text(argv))
     except MeasureError as error:
         print(f"sequences: {error}", file=sys.stderr)
         return 1

@@ -12,3 +12,8 @@ def frame():
 @pytest.fixture(scope="session")
 def wld(frame):
     return draw.build("px_wld_2", frame=frame)
+
+
+@pytest.fixture(scope="session")
+def rdrv(frame):
+    return draw.build("px_rdrv_1", frame=frame)

@@ -32,13 +32,14 @@ def test_wld_labels(wld):
     assert labels == {"A", "WL", "WL_B", "VDD", "VSS"}
 
 
-def test_wld_pins_land_a_via_on_a_track(wld, frame):
+def pins_without_landing(cell, frame, nets):
     half_x = dbu(0.19) // 2 + dbu(0.01)
     half_y = dbu(0.19) // 2 + dbu(0.05)
-    for net in ("A", "WL", "WL_B"):
-        pins = db.Region([b for b in wld.pins[net]])
+    missing = []
+    for net in nets:
+        pins = db.Region([b for b in cell.pins[net]])
         found = False
-        for box in wld.pins[net]:
+        for box in cell.pins[net]:
             track = -(-box.left // frame.track_x) * frame.track_x
             while track <= box.right and not found:
                 y = -(-box.bottom // frame.track_y) * frame.track_y
@@ -47,11 +48,54 @@ def test_wld_pins_land_a_via_on_a_track(wld, frame):
                     found = (landing - pins).is_empty()
                     y += frame.track_y
                 track += frame.track_x
-        assert found, f"{net} has no Via1 landing on a Metal2 track"
+        if not found:
+            missing.append(net)
+    return missing
+
+
+def test_wld_pins_land_a_via_on_a_track(wld, frame):
+    assert pins_without_landing(wld, frame, ("A", "WL", "WL_B")) == []
 
 
 def test_wld_keeps_upper_metal_off_rails(wld, frame):
     assert rail_keepout_faults(wld.layout, wld.top, frame) == []
+
+
+def test_rdrv_outline(rdrv, frame):
+    assert rdrv.width == 3 * frame.site
+    boundary = [s.bbox() for s in shapes(rdrv, "prBoundary.boundary")]
+    assert boundary == [db.Box(0, 0, rdrv.width, frame.height)]
+
+
+def test_rdrv_labels(rdrv):
+    labels = {s.text_string for s in shapes(rdrv, "Metal1.text")}
+    assert labels == {"A", "RE", "RE_B", "Z", "VDD", "VSS"}
+
+
+def test_rdrv_pins_land_a_via_on_a_track(rdrv, frame):
+    assert pins_without_landing(rdrv, frame, ("A", "RE", "RE_B", "Z")) == []
+
+
+def test_rdrv_keeps_upper_metal_off_rails(rdrv, frame):
+    assert rail_keepout_faults(rdrv.layout, rdrv.top, frame) == []
+
+
+def test_rdrv_enable_devices_next_to_z(rdrv):
+    # Z touches only the enable gates, so an idle driver hides its inner nodes
+    for row in ("nb", "pb"):
+        items = rdrv.rows[row]
+        for i, item in enumerate(items):
+            if item.kind == "contact" and item.net == "Z":
+                neighbours = [items[j] for j in (i - 1, i + 1) if 0 <= j < len(items)]
+                assert {n.net for n in neighbours if n.kind == "gate"} <= {"RE", "RE_B"}
+
+
+def test_rdrv_re_and_re_b_split_on_one_line(rdrv):
+    assert rdrv.columns["re"] == rdrv.columns["reb"]
+    poly = db.Region([s.polygon for s in shapes(rdrv, "GatPoly.drawing")]).merged()
+    x = rdrv.columns["re"]
+    line = db.Region(db.Box(x - 1, 0, x + 1, rdrv.frame.row))
+    assert (poly & line).count() == 2
 
 
 def test_metal2_route_near_rail_refused(tmp_path):

@@ -220,3 +220,125 @@ def test_align_and_after_together_refused(tmp_path):
     base = BASE.replace('align=("e", "eb"))', 'align=("e", "eb"), after="sx")')
     with pytest.raises(draw.PlanError, match="align or after, not both"):
         build(tmp_path, base=base)
+
+
+# two-input NAND: Y in the middle of the PMOS row and at the end of the NMOS stack
+NAND = """* two-input NAND for plan tests
+.subckt pnand A B Y VDD VSS
+XMN1 nn A VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XMN2 Y B nn VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XMP1 Y A VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1
+XMP2 Y B VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1
+.ends
+"""
+
+NAND_PLAN = """SITES = 4
+DIRECTIONS = {{"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}}
+
+
+def draw(cell):
+    cell.row("pb", ["VDD", "XMP1@a", "Y", "XMP2@b", "VDD"], contact_on_track=("Y", 2))
+    cell.row("nb", ["VSS", "XMN1@a", "nn", "XMN2@b", "Y"])
+    cell.poly_contact("a", "top", track=1, level=26)
+    cell.poly_contact("b", "top", track=3, level=26)
+    cell.pin("A", cell.pad_metal("a", "top", on_track=True))
+    cell.pin("B", cell.pad_metal("b", "top", on_track=True))
+    cell.pin("Y", cell.strip("Y", "bottom"{level}))
+    {extra}
+"""
+
+
+def nand(tmp_path, level=", level=8", extra=""):
+    (tmp_path / "pnand.spice").write_text(NAND)
+    (tmp_path / "pnand.py").write_text(NAND_PLAN.format(level=level, extra=extra))
+    return draw.build("pnand", cells_dir=tmp_path)
+
+
+def net_region(cell, layer, net):
+    return db.Region([box for box, name in cell.nets[layer] if name == net]).merged()
+
+
+def test_nand_output_strip_joins_two_columns(tmp_path):
+    cell = nand(tmp_path)
+    y = net_region(cell, "Metal1", "Y")
+    assert y.count() == 1
+    contacts = [c for items in cell.rows.values() for item in items if item.net == "Y"
+                for c in item.contacts]
+    assert len({c.center().x for c in contacts}) == 2
+    assert all(y.interacting(db.Region(c)).count() == 1 for c in contacts)
+
+    # the strip keeps its track, the L meets it at the level
+    strip = cell.pins["Y"][0]
+    assert strip.center().x == cell.track(2)
+    assert strip.bottom <= cell.level(8) - cell.r("M1.a") // 2
+
+
+def test_nand_output_without_level_refused(tmp_path):
+    with pytest.raises(draw.PlanError, match="not in one column; a level joins them"):
+        nand(tmp_path, level="")
+
+
+def test_nand_output_level_outside_zone_refused(tmp_path):
+    with pytest.raises(draw.PlanError, match="not .* inside the bottom middle zone"):
+        nand(tmp_path, level=", level=4")
+
+
+def test_ell_shape(tmp_path):
+    cell = nand(tmp_path)
+    first = cell.contact("Y", "nb").bar
+    strip = cell.pins["Y"][0]
+    boxes = cell.ell("Y", first, strip, cell.level(9))
+    half = cell.r("M1.a") // 2
+    x0, x1 = first.center().x, strip.center().x
+    assert boxes[0] == db.Box(x0 - half, first.center().y - half, x0 + half, cell.level(9) + half)
+    assert boxes[1] == db.Box(x1 - half, cell.level(9) - half, x0 + half, cell.level(9) + half)
+
+
+def test_ell_that_misses_its_end_refused(tmp_path):
+    cell = nand(tmp_path)
+    with pytest.raises(draw.PlanError, match="does not end in the shape"):
+        cell.ell("Y", cell.contact("Y", "nb").bar, cell.pins["Y"][0], cell.level(4))
+
+
+def test_ell_that_shorts_refused(tmp_path):
+    # from the nb Y drain up and across the PMOS row's VDD contact
+    extra = 'cell.ell("Y", cell.contact("Y", "nb").bar, cell.contact("VDD", "pb", 1).bar)'
+    with pytest.raises(draw.PlanError, match="Metal1 shorts VDD to Y"):
+        nand(tmp_path, extra=extra)
+
+
+def ell_beside(gap):
+    # an L of n1 down the right part of the top zone, with a box of n2 gap to the right of its leg
+    return (f'x, y = cell.width - {dbu(0.8)}, cell.level(28)\n'
+            f'first = cell.box("Metal1.drawing", x - {dbu(0.5)}, y, x, y + {dbu(0.3)}, net="n1")\n'
+            f'second = cell.box("Metal1.drawing", x - {dbu(0.6)}, y - {dbu(1.0)}, x - {dbu(0.3)}, '
+            f'y - {dbu(0.7)}, net="n1")\n'
+            f'leg = cell.ell("n1", first, second)[0]\n'
+            f'cell.box("Metal1.drawing", leg.right + {gap}, y - {dbu(0.8)}, leg.right + {gap} + {dbu(0.3)}, '
+            f'y - {dbu(0.3)}, net="n2")\n')
+
+
+def test_ell_too_close_refused(tmp_path):
+    with pytest.raises(draw.PlanError, match="Metal1 of n1 and n2 closer than M1.b"):
+        build(tmp_path, ell_beside(dbu(0.175)), sites=5)
+
+
+def test_ell_at_spacing_accepted(tmp_path):
+    cell = build(tmp_path, ell_beside(dbu(0.18)), sites=5)
+    assert any(name == "n2" for _, name in cell.nets["Metal1"])
+
+
+def test_pad_beside_a_column_keeps_poly_space(tmp_path):
+    # on track 2 the pad would overlap column a's poly; beside moves it right
+    extra = 'cell.poly_contact("b", "bottom", track=2, level=7, beside="a")'
+    cell = nand(tmp_path, extra=extra)
+    contact, _ = cell.pads[("b", "bottom")]
+    pad_left = contact.left - cell.r("Cnt.d")
+    assert pad_left - (cell.columns["a"] + cell.gate_length() // 2) == cell.r("Gat.b")
+
+
+def test_landing_fits_a_via(tmp_path):
+    cell = nand(tmp_path)
+    box = cell.landing_at("Y", cell.track(2), cell.level(12))
+    assert box.width() == cell.r("V1.a") + 2 * cell.r("V1.c")
+    assert box.height() == cell.r("V1.a") + 2 * cell.r("V1.c1")

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from kitdeck import run_kit_deck
 from plexbit import sequences
 from plexbit.stimulus import PERIOD_NS, SEQUENCES
 
@@ -75,30 +75,9 @@ def standins(slow_edge, with_capacitor):
 
 
 def run_deck(folder, cells):
-    """The log of the bench deck at tt with the kit's models, on the given cells and the kit's
-    buffers and inverters. The cells come first, because ngspice keeps a subcircuit's first
-    definition."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    folder.mkdir(parents=True, exist_ok=True)
-    init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    (folder / "cells.sp").write_text(cells)
-    (folder / "run.sp").write_text(
-        "* sequences bench on stand-ins\n"
-        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
-        ".option seed=1\n"
-        ".temp 25\n"
-        f".param vdd={VDD}\n"
-        ".include cells.sp\n"
-        f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
-        f".include {ROOT}/benches/sequences.sp\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
-    run = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=env, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-3000:]
-    return run.stdout
+    """The log of the bench deck at tt on the given cells and the kit's buffers and inverters."""
+    return run_kit_deck(folder, "sequences bench on stand-ins", cells,
+                        f".include {ROOT}/benches/sequences.sp\n", VDD, options=".option seed=1\n")
 
 
 @pytest.fixture(scope="module")

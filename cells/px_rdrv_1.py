@@ -1,0 +1,31 @@
+# px_rdrv_1 plan: both stacks in the bottom half, A and RE_B contacted over the VDD rail
+
+SITES = 3
+
+DIRECTIONS = {"A": "INPUT", "RE": "INPUT", "RE_B": "INPUT", "Z": "OUTPUT"}
+
+
+def draw(cell):
+    # stacks, enable devices next to Z; RE and RE_B share one poly line, cut in the middle zone
+    cell.row("nb", ["VSS", "XMN1@a", "-", "XMN2@re", "Z"])
+    cell.row("pb", ["VDD", "XMP1@a", "-", "XMP2@reb", "Z"])
+
+    # RE in the bottom zone, its pad clear of A's poly, pinned on track 1 over A's poly
+    cell.poly_contact("re", "bottom", level=7, beside="a")
+    re = cell.pad_metal("re", "bottom", upright=True)
+    landing = cell.landing_at("RE", cell.track(1), cell.level(8))
+    cell.pin("RE", re, landing, *cell.ell("RE", re, landing))
+
+    # A and RE_B cross the VDD rail and are contacted in the empty top half
+    cell.poly_contact("reb", "top", track=2, level=22)
+    cell.poly_contact("a", "top", track=1, level=28)
+    cell.pin("RE_B", cell.pad_metal("reb", "top", on_track=True))
+    cell.pin("A", cell.pad_metal("a", "top", on_track=True))
+
+    # Z: both drains joined right of the RE pad, pinned on track 2 over the PMOS drain
+    low, high = cell.contact("Z", "nb").bar, cell.contact("Z", "pb").bar
+    x_z = re.right + cell.r("M1.b") + cell.r("M1.a") // 2
+    end = cell.r("M1.a") // 2
+    z = cell.wire("Z", "Metal1", (x_z, low.bottom + end), (x_z, high.top - end))[0]
+    cell.pin("Z", low, high, z, cell.join(z, low), cell.join(z, high),
+             cell.landing_at("Z", cell.track(2), cell.level(12)))

@@ -11,7 +11,7 @@ a table of the kit's rule values. No PCell and no kit cell is used.
 | `cells/NAME.spice`, `cells/NAME.py` | schematic (by hand) and plan of each cell |
 | `study/NAME.spice`, `study/NAME.py` | the six candidate latches of the storage study |
 | `rules/sg13g2.toml` | every rule value the drawing code uses, by the kit's rule name |
-| `plexbit/` | frame, generator, routes, LEF writer, rule loader and the study's measuring code |
+| `plexbit/` | frame, generator, routes, LEF writer, rule loader, and the measuring code of the benches and the study |
 | `lef/`, `verilog/` | committed views (the LEF is written from the drawn GDS) |
 | `benches/` | ngspice benches that `signoff` runs on the extracted netlists |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -24,9 +24,11 @@ a table of the kit's rule values. No PCell and no kit cell is used.
     make views      # copies the built LEF into lef/ for a commit
     make study-results  # rewrites doc/study_results.rst from the last study sign-off run
 
-The build needs the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Python 3.11 with
-the `klayout` module, and `pytest` for the tests. `.ci/run` installs the Python packages into
-`build/venv` and the Debian packages it uses, then calls `make test`.
+The build needs the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Python 3.11 and
+ngspice. On first use `make` creates `build/venv` and installs the project into it with its two
+PyPI packages, `klayout` for drawing and `pytest` for the tests, so both commands work on a fresh
+clone (set `HOST_PYTHON` to use another interpreter for the venv). `.ci/run` installs the Debian
+packages it uses and calls `make test`.
 
 ## Sign-off
 
