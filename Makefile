@@ -7,7 +7,7 @@ VENV_READY := $(VENV)/.installed
 PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-CELLS := px_wld_2 px_rdrv_1
+CELLS := px_wld_2 px_rdrv_1 px_bit_1
 STUDY := tgff_latch passff_latch piff_latch aeff_latch lvff_latch nedff_latch
 SOURCES := $(wildcard plexbit/*.py) rules/sg13g2.toml
 

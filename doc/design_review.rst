@@ -51,8 +51,10 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - The survival and survival_mismatch benches of ``signoff/study.toml`` hold for 10 µs with D
        still and then toggle D for 16 cycles. In CI held to two cores a survival run took 46 to
        55 s (most of it the sequences of the stores part) and a mismatch sample 6.3 to 6.9 s on
-       average, as the storage candidate study document (Run time) gives. The library
-       bit's bit_hold bench is pending as ``plexbit:spec:bit_hold_mismatch``.
+       average, as the storage candidate study document (Run time) gives. The library bit's
+       bit_hold bench (``benches/bit_hold.sp``, rows bit_hold_snm, bit_hold_mismatch and
+       bit_hold_mismatch_ss) holds for 10 µs with D still and toggles D for 16 cycles. One run
+       of it took about 20 s for 50 samples on eight cores (``signoff sim``, 2026-12-19).
    * - D3
      - All rows of the study configuration were stretch rows. Signoff fails a configuration of
        kind analog without a binding row, so the study could never leave the pending list and no
@@ -109,8 +111,13 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - These rows are taken on a word slice, one px_wld_2 with eight px_bit_1 against eight
        sg13g2_dlhq_1. All inputs are driven through kit buffers, and the energy is summed over all
        supplies, drivers included.
-     - Pending as ``plexbit:spec:word_energy_vs_kit``. The word_slice bench is not built. It will
-       come with a hand calculation of the CV² energy of one slice.
+     - The word_slice bench (``benches/word_slice.sp``, rows word_delay_vs_kit,
+       word_energy_vs_kit and word_leakage_vs_kit) drives every input of both slices through
+       sg13g2_buf_1 and takes the energy from the buffers', px_wld_2's and the bits' supplies.
+       ``tests/test_word_slice.py`` holds its energy to a hand C·V² sum over the switching nodes
+       of ideal stand-ins with known capacitors, within 2 %. On 2026-12-19 the library slice
+       spent 1363 fJ against the kit slice's 3604 fJ at tt, of which px_wld_2 and the buffers
+       took 1272 fJ.
    * - D9
      - The search for the highest routable utilisation moved in steps of 5%, which blurs the
        routed area ratio by about 7%.
@@ -176,7 +183,10 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
        the value through each candidate's sg13g2_buf_1 with two 400 MHz enable pulses before the
        hold, in every sample at tt (the locked rows) and at ss (the project's stretch rows
        CAND_mismatch_ss). In the study's run lvff held in all 50 samples at tt and lost its value
-       in 3 of 50 at ss, so the case is real.
+       in 3 of 50 at ss, so the case is real. For px_bit_1 the bit_hold bench does the same
+       through px_wld_2 and sg13g2_buf_1 in each of 50 samples, at tt (bit_hold_mismatch) and at
+       ss (the project's binding row bit_hold_mismatch_ss), and checks each write before the
+       hold.
    * - R1
      - tgff and nedff both survive and tie at five sites. The plan breaks a tie on write energy,
        which picks nedff by 4 %, but nedff's stored 0 rests about a PMOS threshold above VSS, and
@@ -210,3 +220,11 @@ run checks the old layout. A pin swap moves the labels and leaves the metal wher
 A terminal keeps a single contact only while its diffusion is narrower than 0.64 µm. If a later
 resize widens the feedback transistor of px_bit_1 past that, the terminal gets a second contact
 and the feedback_contact_removed fault stops meaning what it says, which the fault run will show.
+
+In px_bit_1 the feedback is a clocked inverter, and the fault takes out the contact of its gate
+terminal (QB on XMN3 and XMP3), which has exactly one, the pad at level 25 in the top half. Of its
+diffusion terminals, the inner nodes nn and np join only the two devices of each stack, so
+leaving their contacts out changes no connection and lvs would still pass. The ns and supply
+terminals sit between gates of unequal width or at the end of a row, where the plan cannot drop a
+contact without redrawing the row. The gate contact stays single at any width of the feedback
+devices, so the fault keeps its meaning after a resize.

@@ -390,14 +390,197 @@ with Z. When A falls, XMP1 charges np as well as Z, and the rising edge is the s
 against 132 ps at tt, extracted). A driver with a light load would see this, but the
 specification's bitline does not.
 
-Cells not drawn yet
-===================
+px_bit_1
+========
 
-The candidate study (see the storage candidate study document) picked tgff for px_bit_1: a
-transmission gate, the forward inverter and a clocked feedback inverter, five sites in the study's
-drawing. px_bit_1 is not drawn in the library yet. One rule from the second review
-of the plan is part of px_bit_1's plan already. QB is its output and also drives its feedback, so
-its setup and minimum pulse width are measured with QB at its largest characterised load, that
-load is published as QB's max_capacitance, and a write only counts when the stored state is right
-after WL closes. It stands in ``signoff/pending`` until it is built, as does every other open
-item.
+The latch bit stores one bit of a word. While WL = 1 and WL_B = 0 a transmission gate (XMN1,
+XMP1) passes D onto the storage node ns, the forward inverter (XMN2, XMP2) drives QB = not ns, and
+the clocked feedback inverter (XMP3, XMP4, XMN3, XMN4) is off. When WL falls, the transmission gate
+opens and the feedback inverter closes the loop from QB back onto ns. WL and WL_B come from the
+word's px_wld_2, so the bit has no clock inverter of its own, and the configuration declares the
+pair ``legal``. It is tgff of the storage candidate study, which survived every corner and every
+mismatch sample there.
+
+The transmission gate and the feedback share ns in the bottom half. Their gates cross, as in the
+study: WL gates XMN1 and XMP4, WL_B gates XMP1 and XMN4, on two poly lines that are each cut in the
+middle zone. WL joins its two halves by a poly bar, and WL_B by Metal1 under it. ns crosses the
+bottom gap in Metal2 and reaches a poly column at the left side of the cell, which runs over the
+VDD rail to the forward inverter in the top half. QB returns to the feedback gates through a
+single gate contact in the top half, on the poly column that carries them over the rail.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - D
+     - input
+     - data, written while WL = 1
+   * - WL
+     - input
+     - write enable from px_wld_2, transparent while 1
+   * - WL_B
+     - input
+     - complement of WL from px_wld_2
+   * - QB
+     - output
+     - not the stored bit, to the read port and the word's outputs
+   * - VDD, VSS
+     - supply
+     - middle rail, and both outer rails
+
+.. list-table:: Devices (``cells/px_bit_1.spice``)
+   :header-rows: 1
+   :widths: 15 20 12 15 38
+
+   * - Device
+     - Type
+     - W (um)
+     - Gate
+     - Role, row
+   * - XMN1
+     - sg13_lv_nmos
+     - 0.50
+     - WL
+     - transmission gate, nb
+   * - XMP1
+     - sg13_lv_pmos
+     - 0.50
+     - WL_B
+     - transmission gate, pb
+   * - XMN2
+     - sg13_lv_nmos
+     - 0.50
+     - ns
+     - forward inverter, nt
+   * - XMP2
+     - sg13_lv_pmos
+     - 0.75
+     - ns
+     - forward inverter, pt
+   * - XMN3, XMN4
+     - sg13_lv_nmos
+     - 0.30
+     - QB, WL_B
+     - feedback stack, nb
+   * - XMP3, XMP4
+     - sg13_lv_pmos
+     - 0.30
+     - QB, WL
+     - feedback stack, pb
+
+The schematic is the study's, with E and E_B renamed WL and WL_B and the storage node made
+internal. The drawing changed in four ways. The bottom rows are mirrored, with D at the right end
+and the bridge column for ns at the left side instead of the right. This puts D's drain under
+Metal2 track 4, so D, WL, WL_B and QB each offer a Via1 landing on a crossing of a Metal2 and a
+Metal1 track, which the study's small pin bars did not. The forward inverter moved right of the
+feedback's QB column, which now crosses the VDD rail beside it. The via of the ns bridge keeps its
+Metal2 half a space from the cell side, which the abutment check asked for when a first drawing
+put it 0.095 um from the side. The cell keeps the study's five sites (18.14 um²).
+
+Two planted faults are drawn from patched copies of the plan and must fail lvs in signoff's
+faults check. ``tests/faults/feedback_contact_removed.patch`` leaves out the only contact of the
+feedback inverter's gate terminal, the QB pad in the top half, so the feedback gates float.
+``tests/faults/we_d_swapped.patch`` pins the WL metal as D and the D metal as WL, leaving every
+shape where it is. Both were caught by lvs on 2026-12-19.
+
+The figures below are from ``signoff run signoff/plexbit.toml`` on 2026-12-19 (extracted
+netlists, ngspice 45). ``benches/bit_hold.sp`` drives WL and WL_B from one px_wld_2 behind
+sg13g2_buf_1, D through sg13g2_buf_1, and loads QB with one sg13g2_inv_1. Each bit writes the
+opposite value and then its own at 400 MHz, holds it for 10 us with WL low and D at the opposite
+level, and then sees 16 cycles of D toggling. A write or hold counts only while QB stays within a
+tenth of the supply of its rail and ns, read where it has settled after each D edge, within a
+twentieth. The butterfly of the hold noise margin is taken in two halves, because ns is not a
+port. The forward curve comes from a bit with WL = 1, where ns follows D at DC, and the feedback
+curve from bits with WL = 0 and QB forced, with ns probed inside the cell.
+
+``benches/word_slice.sp`` runs one px_wld_2 on eight px_bit_1 beside eight sg13g2_dlhq_1 on one
+GATE buffer, every input through sg13g2_buf_1, with one sg13g2_inv_1 on each output. D changes in
+the middle of the clock's low phase. The delay is the worst of the clock-to-output delay (from
+the rising clock at the clock buffer's output) and the D-to-output delay while transparent, over
+all eight bits. The energy is the charge from the buffers', px_wld_2's and the bits' own supplies
+over the 16 cycles of 0100000000000000, times the supply. The output loads sit on a supply of
+their own and are not counted, since both slices have the same. The leakage is the worst of four
+holds (stored 0 or 1, D at 0 or 1) with the clock low.
+
+.. list-table:: Results
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - Unit
+   * - Area
+     - 18.14
+     - 18.14
+     - um²
+   * - Wiring capacitance (extracted)
+     - 4.37
+     - 4.37
+     - fF
+   * - Hold noise margin, stored 0 / stored 1 (at least 120)
+     - 502 / 474
+     - 454 / 433
+     - mV
+   * - Mismatch samples that write and hold both values (50 each)
+     - 50
+     - 50
+     -
+   * - Least retention margin over the samples
+     - 55.2
+     - 48.4
+     - mV
+   * - Slice delay, px_bit_1 / sg13g2_dlhq_1
+     - 176 / 225
+     - 285 / 364
+     - ps
+   * - Slice energy over 16 cycles, px_bit_1 / sg13g2_dlhq_1
+     - 1363 / 3604
+     - 1098 / 2896
+     - fJ
+   * - Slice leakage, worst state, px_bit_1 / sg13g2_dlhq_1
+     - 1.13 / 3.07
+     - 6.24 / 16.8
+     - nW
+   * - Delay ratio (at most 1.0)
+     - 0.78
+     - 0.78
+     -
+   * - Energy ratio (at most 1.0)
+     - 0.38
+     - 0.38
+     -
+   * - Leakage ratio (at most 1.0)
+     - 0.37
+     - 0.37
+     -
+
+In the library slice px_wld_2 spends most of the energy (1272 of 1363 fJ at tt, buffers
+included), because it switches WL and WL_B every cycle whether or not a bit changes. The kit
+latches spend theirs inside, on their own clock inverters. The mismatch samples ran at tt for the
+specification's row and at ss for the project's row bit_hold_mismatch_ss. The whole spec check, 102
+bit_hold runs with the word slice, bitline and wordline benches at both corners, took 76 s on
+the eight cores of this machine. TWO_CORE_PLACEHOLDER
+
+The benches are checked in ``tests/test_bit_hold.py`` and ``tests/test_word_slice.py``. The hold
+noise margin of the schematic at tt is held within 10 mV to Seevinck's noise sources in the
+loop (500.7 and 474.4 mV against the bench's 501.5 and 474.1 mV). The bit with its feedback
+removed must lose its value at tt. The slice's energy, delays and leakage are held to hand
+figures on ideal stand-ins with known capacitors and resistors, a C·V² sum over the nodes that
+switch in the sequence within 2 % (the bound is 20 %), ln 2 RC with the slower edge on each
+transition in turn, and state-dependent resistors. The kit slice's leakage on the schematics
+agrees with the per-state leakage of sg13g2_dlhq_1 in the kit's Liberty within 10 %. The measuring
+code is tested with margins and ratios just past each limit, unequal lobes, delays and leakage
+states in both orders, a sample that loses its value and broken data, which must fail.
+
+Rules carried into characterisation
+===================================
+
+QB is the bit's output and also drives its feedback, so its setup and minimum pulse width are
+measured with QB at its largest characterised load, that load is published as QB's
+max_capacitance, and a write only counts when the stored state is right after WL closes (the
+second review's case S1). It stands in ``signoff/pending`` until the bit is characterised, as
+does every other open item.

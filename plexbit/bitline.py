@@ -8,7 +8,7 @@ ratios that the specification bounds are formed, px_rdrv_1 over sg13g2_einvn_2.
 
 import sys
 
-from plexbit.log import MeasureError, log_text, read_log, report, supply
+from plexbit.log import MeasureError, post, read_log, supply
 
 CELLS = {"rdrv": "r", "einvn": "k"}
 STATES = (0, 1)
@@ -67,13 +67,7 @@ def main(argv=None):
     """Print the figures of the log named, else of $SIGNOFF_DIR/run.log; exit 1 with none when
     the log cannot be read."""
     argv = sys.argv[1:] if argv is None else argv
-    try:
-        figures = measure(log_text(argv))
-    except MeasureError as error:
-        print(f"rdrv_bitline: {error}", file=sys.stderr)
-        return 1
-    sys.stdout.write(report(figures))
-    return 0
+    return post("rdrv_bitline", measure, argv)[0]
 
 
 if __name__ == "__main__":

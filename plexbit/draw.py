@@ -510,10 +510,11 @@ class Cell(Routes):
         missing = set(self.schematic.ports) - set(self.pins) - {"VDD", "VSS"}
         if missing:
             raise PlanError(f"{self.name}: ports without a pin: {sorted(missing)}")
+        faults = self.side_faults()
         half_rail = self.frame.rail // 2
         for net, y in self.frame.rails():
             self.nets["Metal1"].append((db.Box(0, y - half_rail, self.width, y + half_rail), net))
-        faults = rail_keepout_faults(self.layout, self.top, self.frame) + self.net_faults()
+        faults += rail_keepout_faults(self.layout, self.top, self.frame) + self.net_faults()
         if faults:
             raise PlanError(f"{self.name}: " + "; ".join(faults))
 

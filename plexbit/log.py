@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 VALUE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(\S*)", re.M)
@@ -68,3 +69,19 @@ def log_text(argv):
 
 def report(figures):
     return "".join(f"{name} = {value:.10g}\n" for name, value in figures.items())
+
+
+def post(tool, measure, argv, deck=None):
+    """A post script's work: print the deck (argument deck) when there is one, else the figures
+    of the log named, or of $SIGNOFF_DIR/run.log. Returns the exit status and the figures; a log
+    that cannot be read prints no figure and gives 1."""
+    if deck is not None and argv == ["deck"]:
+        sys.stdout.write(deck())
+        return 0, None
+    try:
+        figures = measure(log_text(argv))
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1, None
+    sys.stdout.write(report(figures))
+    return 0, figures

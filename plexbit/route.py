@@ -187,6 +187,9 @@ class Routes:
         if layer != from_layer:
             self.via(net, x_from, y)
         if layer == "Metal2":
+            # a pad moved in to the side still leaves its via's Metal2 too near it
+            side = self.r("M2.b") // 2 + self.landing("Metal2") // 2
+            x = min(max(x, side), self.width - side)
             self.via(net, x, y)
         width = self.landing(layer) if layer == "Metal2" else None
         self.wire(net, layer, (x_from, y), (x, y), width=width)
@@ -204,6 +207,18 @@ class Routes:
         return contact.center().x, contact.center().y
 
     # net check
+
+    def side_faults(self):
+        """Metal and poly nearer a cell side than half their space rule, which a neighbour's shape
+        at the same distance would bring under the rule."""
+        faults = []
+        for layer, (_, space_rule, _) in NET_RULES.items():
+            margin = self.r(space_rule) // 2
+            for box, net in self.nets.get(layer, []):
+                if box.left < margin or box.right > self.width - margin:
+                    faults.append(f"{layer} of {net} at {um(box.left)},{um(box.bottom)} comes within "
+                                  f"half of {space_rule} of a cell side")
+        return faults
 
     def net_faults(self):
         faults = []

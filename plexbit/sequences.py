@@ -9,7 +9,7 @@ windows, and `measure` turns them into delays, powers, leakages and ratios to sg
 
 import sys
 
-from plexbit.log import MeasureError, log_text, read_log, report, supply
+from plexbit.log import MeasureError, post, read_log, report, supply
 from plexbit.stimulus import EDGE_NS, PERIOD_NS, SEQUENCES, data_pwl, enable_pulse, pwl
 
 CANDIDATES = ("tgff", "passff", "piff", "aeff", "lvff", "nedff")
@@ -267,19 +267,11 @@ def main(argv=None):
     """Print the deck (argument deck), or the figures of a log: the one named, else
     $SIGNOFF_DIR/run.log. Exits 1 with no figure when the log cannot be read."""
     argv = sys.argv[1:] if argv is None else argv
-    if argv == ["deck"]:
-        sys.stdout.write(deck())
-        return 0
-    try:
-        figures = measure(log_text(argv))
-    except MeasureError as error:
-        print(f"sequences: {error}", file=sys.stderr)
-        return 1
-    sys.stdout.write(report(figures))
-    for name in unfollowed(figures):
+    status, figures = post("sequences", measure, argv, deck)
+    for name in unfollowed(figures) if figures is not None else ():
         print(f"sequences: no {name}, because the output did not follow an edge within a period; "
               "its delay ratio is left out too", file=sys.stderr)
-    return 0
+    return status
 
 
 if __name__ == "__main__":

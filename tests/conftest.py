@@ -17,3 +17,8 @@ def wld(frame):
 @pytest.fixture(scope="session")
 def rdrv(frame):
     return draw.build("px_rdrv_1", frame=frame)
+
+
+@pytest.fixture(scope="session")
+def bit(frame):
+    return draw.build("px_bit_1", frame=frame)

@@ -98,6 +98,37 @@ def test_rdrv_re_and_re_b_split_on_one_line(rdrv):
     assert (poly & line).count() == 2
 
 
+def test_bit_outline(bit, frame):
+    assert bit.width == 5 * frame.site
+    boundary = [s.bbox() for s in shapes(bit, "prBoundary.boundary")]
+    assert boundary == [db.Box(0, 0, bit.width, frame.height)]
+
+
+def test_bit_labels(bit):
+    labels = {s.text_string for s in shapes(bit, "Metal1.text")}
+    assert labels == {"D", "WL", "WL_B", "QB", "VDD", "VSS"}
+
+
+def test_bit_pins_land_a_via_on_a_track(bit, frame):
+    assert pins_without_landing(bit, frame, ("D", "WL", "WL_B", "QB")) == []
+
+
+def test_bit_keeps_upper_metal_off_rails(bit, frame):
+    assert rail_keepout_faults(bit.layout, bit.top, frame) == []
+
+
+def test_bit_keeps_metal2_off_its_sides(bit):
+    metal2 = db.Region([s.polygon for s in shapes(bit, "Metal2.drawing")])
+    assert metal2.bbox().left >= bit.r("M2.b") // 2
+    assert metal2.bbox().right <= bit.width - bit.r("M2.b") // 2
+
+
+def test_bit_feedback_gate_has_one_contact(bit):
+    # the planted fault feedback_contact_removed takes this contact out
+    pads = [column for column, _ in bit.pads if bit.column_net[column] == "QB"]
+    assert pads == ["qb"]
+
+
 def test_metal2_route_near_rail_refused(tmp_path):
     with pytest.raises(draw.PlanError, match="from the VDD rail"):
         plan_cell(tmp_path, extra="cell.metal2(\"Y\", 3, 5, 8)")

@@ -342,3 +342,12 @@ def test_landing_fits_a_via(tmp_path):
     box = cell.landing_at("Y", cell.track(2), cell.level(12))
     assert box.width() == cell.r("V1.a") + 2 * cell.r("V1.c")
     assert box.height() == cell.r("V1.a") + 2 * cell.r("V1.c1")
+
+
+def test_metal_near_a_cell_side_refused(tmp_path):
+    # a via whose Metal2 landing ends 0.1 um from the left side, where a mirrored neighbour's would
+    # come within M2.b
+    extra = 'cell.via("D", cell.r("V1.a") // 2 + cell.r("M2.c1") + 100, cell.level(8))\n'
+    with pytest.raises(draw.PlanError, match="Metal2 of D .* within half of M2.b of a cell side"):
+        build(tmp_path, extra)
+
