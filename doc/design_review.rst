@@ -53,8 +53,10 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
        55 s (most of it the sequences of the stores part) and a mismatch sample 6.3 to 6.9 s on
        average, as the storage candidate study document (Run time) gives. The library bit's
        bit_hold bench (``benches/bit_hold.sp``, rows bit_hold_snm, bit_hold_mismatch and
-       bit_hold_mismatch_ss) holds for 10 µs with D still and toggles D for 16 cycles. One run
-       of it took about 20 s for 50 samples on eight cores (``signoff sim``, 2026-12-19).
+       bit_hold_mismatch_ss) holds for 10 µs with D still and toggles D for 16 cycles. Its 102
+       runs (50 samples and the nominal run at tt and at ss) spanned 197 s of a CI run held to
+       two cores on 2026-12-20, and about 20 s for 50 samples on eight cores with ``signoff
+       sim``.
    * - D3
      - All rows of the study configuration were stretch rows. Signoff fails a configuration of
        kind analog without a binding row, so the study could never leave the pending list and no
@@ -136,7 +138,7 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - Partly covered. The generator places each pin strip on the nearest Metal2 track, wide
        enough for a Via1 to land there, or adds a landing on a track crossing where the pin's
        metal cannot be centred on a track. ``tests/test_draw.py`` finds a landing on a Metal2
-       track and a Metal1 track for every signal pin of px_wld_2 and px_rdrv_1. The track file of
+       track and a Metal1 track for every signal pin of px_wld_2, px_rdrv_1 and px_bit_1. The track file of
        the block and the routed block are pending as ``plexbit:routed``.
    * - D11
      - Where a power strap crosses a row, the grid drops a via stack onto the Metal1 rail, and
@@ -147,8 +149,9 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
        halves of a cell are joined by poly across the VDD rail.
      - The keep-out tests in ``tests/test_frame.py`` place Metal2 just inside and just outside
        the keep-out, and the shape inside must be refused. px_wld_2 and px_rdrv_1 join their
-       halves by poly columns across the VDD rail and have no Metal2, and
-       ``tests/test_draw.py`` runs the keep-out check on both drawn cells. LVS of the routed block
+       halves by poly columns across the VDD rail and have no Metal2. px_bit_1 has Metal2 only
+       inside its bottom half, between the keep-outs of the two rails.
+       ``tests/test_draw.py`` runs the keep-out check on all three drawn cells. LVS of the routed block
        is pending as ``plexbit:routed``.
    * - D12
      - The ORFS floorplan step runs eliminate_dead_logic, which takes only one three-state driver
