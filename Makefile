@@ -12,17 +12,20 @@ STUDY := tgff_latch passff_latch piff_latch aeff_latch lvff_latch nedff_latch
 SOURCES := $(wildcard plexbit/*.py) rules/sg13g2.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB := build/lib/plexbit_tt_1p20V_25C.lib build/lib/plexbit_ss_1p08V_125C.lib
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/px_site.lef
 STUDY_GDS := $(STUDY:%=build/study/gds/%.gds)
 STUDY_LEF := $(STUDY:%=build/study/lef/%.lef)
 
-.PHONY: all gds lef study study-results views test unit signoff pending clean venv
+.PHONY: all gds lef lib study study-results views test unit signoff pending clean venv
 .DELETE_ON_ERROR:
 
-all: gds lef study
+all: gds lef study lib
 
 gds: $(GDS)
 lef: $(LEF)
+lib: $(LIB)
 
 venv: $(VENV_READY)
 
@@ -50,9 +53,26 @@ build/lef/%.lef: build/gds/%.gds cells/%.py | $(VENV_READY)
 build/lef/px_site.lef: $(SOURCES) | $(VENV_READY)
 	$(PYTHON) -m plexbit site-lef
 
+# Liberty at tt and ss, characterised on the netlists that signoff extracts
+build/extracted/%.spice: build/gds/%.gds cells/%.spice lef/%.lef
+	$(SIGNOFF) extract signoff/plexbit.toml $*
+
+$(LIB) &: $(EXTRACTED) plexbit/characterise.py | $(VENV_READY)
+	$(PYTHON) -m plexbit characterise --out build/lib
+
+# behavioural models: cells/NAME.v with specify delays from the tt Liberty
+.PHONY: verilog
+verilog: $(CELLS:%=verilog/%.v)
+
+$(CELLS:%=verilog/%.v): verilog/%.v: lib/plexbit_tt_1p20V_25C.lib cells/%.v plexbit/specify.py | $(VENV_READY)
+	$(PYTHON) -m plexbit.specify lib/plexbit_tt_1p20V_25C.lib cells verilog $*
+
 # committed views, renewed from the build
-views: lef
+views: lef lib
 	cp $(LEF) lef/
+	mkdir -p lib
+	cp $(LIB) lib/
+	$(MAKE) verilog
 
 unit: | $(VENV_READY)
 	$(PYTHON) -m pytest -q

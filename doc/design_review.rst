@@ -172,8 +172,11 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - Setup and minimum pulse width of px_bit_1 are measured with QB at its largest
        characterised load, and that load is published as the max_capacitance of QB. A
        measurement point passes only if the stored state is correct after WL closes.
-     - Pending as ``plexbit:arcs:px_bit_1/qb_load_write``. It is not built, because px_bit_1 does
-       not exist yet.
+     - ``plexbit/characterise.py`` measures setup and the least WL pulse with QB at 16 fF, the
+       largest load of QB's tables, publishes 16 fF as QB's max_capacitance, and passes a point
+       only if QB stands within a tenth of the supply of the value that must be stored after WL
+       closes. Signoff's arcs check found the bit working at each setup, hold and pulse width of
+       the committed Liberty and disturbed 30 % short of it, at tt and ss.
    * - S2
      - The mismatch samples of the candidate study ran only the hold test, which can start from
        initial conditions. A latch whose single NMOS pass device cannot write a 1 under mismatch

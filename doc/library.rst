@@ -578,11 +578,158 @@ agrees with the per-state leakage of sg13g2_dlhq_1 in the kit's Liberty within 1
 code is tested with margins and ratios just past each limit, unequal lobes, delays and leakage
 states in both orders, a sample that loses its value and broken data, which must fail.
 
-Rules carried into characterisation
-===================================
+Characterisation
+================
 
-QB is the bit's output and also drives its feedback, so its setup and minimum pulse width are
-measured with QB at its largest characterised load, that load is published as QB's
-max_capacitance, and a write only counts when the stored state is right after WL closes (the
-second review's case S1). It stands in ``signoff/pending`` until the bit is characterised, as
-does every other open item.
+``make lib`` extracts each cell with ``signoff extract`` and runs ``python -m plexbit
+characterise``, which writes ``build/lib/plexbit_tt_1p20V_25C.lib`` and
+``build/lib/plexbit_ss_1p08V_125C.lib``. ``make views`` copies them to ``lib/`` and writes the
+Verilog models in ``verilog/`` from ``cells/NAME.v`` with a specify block taken from the tt file
+(``plexbit/specify.py``). The characteriser simulates the extracted netlists and nothing else,
+each ngspice run in its own folder with one thread, one worker a core.
+
+Every input is a straight ramp whose 20 to 80 % time is the table's slew, and the complement of
+a legal pair (RE_B, WL_B) ramps the other way at the same time. Delays are taken at half the
+supply and output slews from 20 to 80 %, on a 5 by 5 grid of slew (18.6 ps to 1.263 ns) and
+load. Pin capacitance is the charge over swing from an ideal ramp, in the legal state of the
+other inputs where it is largest, and Z's is taken with the driver off. Leakage is the power of
+every supply and input source in each legal state, and for the latch in each value it holds.
+The energy of an arc is that of the supplies over its edge, less leakage and the load's C·V²
+where the output rises. Both px_wld_2 outputs switch on one edge of A, so the energy of A is
+given on WL.
+
+A three-state enable starts from the other rail. The disable arc, which signoff does not
+simulate, is ours by definition: the time from RE at half the supply until a 100 kΩ pull to the
+other rail has moved Z by a tenth of the supply, and the 20 to 80 % time of that pull as its
+slew. The latch's setup and hold of D against the falling WL, and the least high pulse of WL,
+come from 8 steps of bisection on 3 by 3 tables of slew. A point passes only if QB stands within
+a tenth of the supply of the value that must be stored, 1.5 ns after WL closes. Setup and pulse
+width are taken with QB at its largest load, 16 fF, which is published as QB's
+max_capacitance (the second review's case S1). Hold is taken at the smallest and the largest
+load, and the worse is kept, because a light QB takes a late data edge more readily. A
+bisection whose answer lies outside its window stops the run and names the point.
+
+.. list-table:: ngspice runs a corner
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Cell
+     - Runs
+   * - px_wld_2
+     - 12 (2 arcs of 5 slews, 1 capacitance, 1 leakage)
+   * - px_rdrv_1
+     - 23 (A to Z, enable and disable of 5 slews each, 7 capacitances, 1 leakage)
+   * - px_bit_1
+     - 47 (D to QB and WL to QB of 5 slews each, 6 capacitances, 1 leakage, and 10 bisection
+       rounds of 3 runs)
+
+All of it took 8 min 3 s on the eight cores of this machine on 2026-12-20, and CHAR_TWO_CORES.
+
+The characteriser's own figures are checked in ``tests/test_characterise.py`` at one point each.
+px_wld_2's A takes 3.49 fF at tt, inside a hand bracket of 2.34 fF (the gate overlaps and the
+wiring on A) to 5.00 fF (the same plus both channels at the full oxide capacitance of the kit's
+PSP model parameters). The delay from A to WL_B at 0.329 ns and 8 fF agrees within 1.3 % with a
+second run driven through sg13g2_buf_1 at the same 20 to 80 % slew. The setup of D at the
+fastest slews is tried in a direct transient 3 ps later, where the bit must store the new
+value, and 3 ps earlier, where it must not. The readers are tested with broken logs, and the
+bisection with answers just outside its window.
+
+Timing
+======
+
+The figures below are single entries of the committed Liberty files, at an input slew of
+96.6 ps and the load given, as written by ``make lib`` on 2026-12-20. The kit's figures beside
+them come from the kit's own Liberty (typical 1.20 V 25 C, and slow 1.08 V 125 C) at the same
+slew, its tables interpolated linearly to the same load.
+
+.. list-table:: px_wld_2 at 16 fF
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - tt
+     - ss
+   * - A to WL, rise / fall (ps)
+     - 95.5 / 100.4
+     - 131.9 / 138.5
+   * - A to WL_B, rise / fall (ps)
+     - 105.2 / 88.1
+     - 142.7 / 118.0
+   * - A capacitance (fF)
+     - 3.49
+     - 3.35
+   * - Leakage, mean of states (pW)
+     - 199
+     - 1020
+
+.. list-table:: px_rdrv_1 against sg13g2_einvn_2 at 32 fF
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - tt
+     - ss
+   * - A to Z, rise / fall (ps), px_rdrv_1
+     - 225.1 / 199.1
+     - 339.3 / 309.3
+   * - A to Z, rise / fall (ps), sg13g2_einvn_2
+     - 135.0 / 105.1
+     - 197.3 / 150.9
+   * - Enable to Z rising (ps), px_rdrv_1 (RE) / sg13g2_einvn_2 (TE_B)
+     - 212.1 / 139.5
+     - 315.9 / 206.2
+   * - Pin capacitance A / enable / Z off (fF), px_rdrv_1
+     - 3.20 / 1.36 (RE), 1.52 (RE_B) / 1.79
+     - 3.08 / 1.37, 1.46 / 1.88
+   * - Pin capacitance A / TE_B / Z (fF), sg13g2_einvn_2
+     - 4.08 / 4.86 / 6.00
+     - 4.01 / 4.53 / 5.67
+   * - Leakage, mean of states (pW), px_rdrv_1 / sg13g2_einvn_2
+     - 52 / 240
+     - 240 / 698
+
+.. list-table:: px_bit_1 against sg13g2_dlhq_1 at 4 fF (QB against Q)
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - tt
+     - ss
+   * - D to output, rise / fall (ps), px_bit_1
+     - 94.3 / 101.1
+     - 127.8 / 141.5
+   * - D to output, rise / fall (ps), sg13g2_dlhq_1
+     - 219.0 / 197.0
+     - 327.6 / 293.1
+   * - Enable to output, rise / fall (ps), px_bit_1 (WL)
+     - 100.4 / 118.1
+     - 140.2 / 166.0
+   * - Enable to output, rise / fall (ps), sg13g2_dlhq_1 (GATE)
+     - 193.2 / 202.5
+     - 287.3 / 304.6
+   * - Setup of D rise / fall (ps), px_bit_1 / sg13g2_dlhq_1
+     - 128.9 / 102.7 and 117.6 / 44.7
+     - 172.2 / 134.4 and 178.9 / 74.3
+   * - Hold of D rise / fall (ps), px_bit_1 / sg13g2_dlhq_1
+     - -91.7 / -75.5 and -108.0 / -35.6
+     - -120.8 / -99.2 and -164.0 / -60.2
+   * - Least WL high pulse (ps), px_bit_1
+     - 122.5
+     - 177.1
+   * - Pin capacitance D / WL / WL_B (fF), px_bit_1
+     - 5.82 / 1.52 / 1.53
+     - 5.78 / 1.48 / 1.50
+   * - Pin capacitance D / GATE (fF), sg13g2_dlhq_1
+     - 2.28 / 2.28
+     - 2.13 / 2.13
+   * - Leakage, mean of states (pW), px_bit_1 / sg13g2_dlhq_1
+     - 71 / 369
+     - 399 / 1701
+
+px_rdrv_1 is slower than sg13g2_einvn_2 at a fixed load, because it is about half its width. On a
+bitline the seven idle drivers are most of the load, and there px_rdrv_1 is the faster (see
+the bitline bench above). px_bit_1's D capacitance is taken while transparent, where D drives
+the storage node and the forward inverter's gates, and its WL and WL_B loads come from the word's
+px_wld_2. px_bit_1's setup is taken with 16 fF on QB (case S1), while the kit latch's
+conditions are its own.
+

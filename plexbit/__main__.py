@@ -1,4 +1,4 @@
-"""plexbit draw | lef | site-lef"""
+"""plexbit draw | lef | site-lef | characterise"""
 
 import argparse
 import sys
@@ -8,6 +8,10 @@ from plexbit import draw, lef
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["characterise"]:
+        from plexbit import characterise
+        return characterise.main(argv[1:])
     parser = argparse.ArgumentParser(prog="plexbit")
     commands = parser.add_subparsers(dest="command", required=True)
     p = commands.add_parser("draw", help="draw cells into GDS")

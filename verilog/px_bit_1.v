@@ -1,3 +1,9 @@
+// Generated from the Liberty lib/plexbit_tt_1p20V_25C.lib by python3 -m plexbit.specify lib/plexbit_tt_1p20V_25C.lib cells verilog; edit cells/px_bit_1.v instead
+// Each specify value is the middle entry of its Liberty table (the lower middle where an axis
+// has an even count), the largest where several timing groups give one value. Index points:
+//   delays: input_net_transition 0.3294 ns, total_output_net_capacitance 0.004 pf
+//   setup and hold: constrained_pin_transition 0.3294 ns, related_pin_transition 0.3294 ns
+//   widths: constrained_pin_transition 0.3294 ns
 // px_bit_1: latch bit, transparent while WL = 1, QB = not the stored bit
 // WL_B is the complement of WL (the legal pair of the sign-off configuration); the model
 // follows WL alone.
@@ -12,5 +18,13 @@ module px_bit_1 (D, WL, WL_B, QB);
   always @(*)
     if (WL)
       QB = !D;
+
+  specify
+    (D => QB) = (0.168974, 0.1812);
+    (posedge WL => (QB : D)) = (0.160733, 0.193702);
+    $setuphold(negedge WL, posedge D, 0.292855, -0.265053);
+    $setuphold(negedge WL, negedge D, 0.281734, -0.253932);
+    $width(posedge WL, 0.237879);
+  endspecify
 endmodule
 `endcelldefine

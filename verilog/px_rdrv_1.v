@@ -1,3 +1,7 @@
+// Generated from the Liberty lib/plexbit_tt_1p20V_25C.lib by python3 -m plexbit.specify lib/plexbit_tt_1p20V_25C.lib cells verilog; edit cells/px_rdrv_1.v instead
+// Each specify value is the middle entry of its Liberty table (the lower middle where an axis
+// has an even count), the largest where several timing groups give one value. Index points:
+//   delays: input_net_transition 0.3294 ns, total_output_net_capacitance 0.016 pf
 // px_rdrv_1: three-state read-port driver, Z = !A while RE = 1, high impedance while RE = 0
 // RE_B is the complement of RE (the legal pair of the sign-off configuration); the model
 // follows RE alone.
@@ -10,5 +14,11 @@ module px_rdrv_1 (A, RE, RE_B, Z);
   output Z;
 
   notif1 (Z, A, RE);
+
+  specify
+    (A => Z) = (0.209312, 0.208792);
+    (posedge RE => (Z : RE)) = (0.207427, 0.201464);
+    (negedge RE => (Z : RE)) = (0.122094, 0.119655);
+  endspecify
 endmodule
 `endcelldefine

@@ -12,22 +12,25 @@ a table of the kit's rule values. No PCell and no kit cell is used.
 | `study/NAME.spice`, `study/NAME.py` | the six candidate latches of the storage study |
 | `rules/sg13g2.toml` | every rule value the drawing code uses, by the kit's rule name |
 | `plexbit/` | frame, generator, routes, LEF writer, rule loader, and the measuring code of the benches and the study |
-| `lef/`, `verilog/` | committed views (the LEF is written from the drawn GDS) |
+| `cells/NAME.v` | behavioural Verilog model of each cell (by hand) |
+| `lef/`, `lib/`, `verilog/` | committed views: LEF from the drawn GDS, Liberty from the characteriser, Verilog with specify delays from the tt Liberty |
 | `benches/` | ngspice benches that `signoff` runs on the extracted netlists |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design documents (reStructuredText) |
 
 ## Building and testing
 
-    make            # draws every cell into build/gds and build/lef, and the study's into build/study
+    make            # draws every cell into build/gds and build/lef, the study's into build/study,
+                    # and characterises the library into build/lib
     make test       # unit tests, then signoff run on both configurations, then the pending list
-    make views      # copies the built LEF into lef/ for a commit
+    make views      # copies the built LEF and Liberty into lef/ and lib/, and writes verilog/
     make study-results  # rewrites doc/study_results.rst from the last study sign-off run
 
 The build needs the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Python 3.11 and
-ngspice. On first use `make` creates `build/venv` and installs the project into it with its two
-PyPI packages, `klayout` for drawing and `pytest` for the tests, so both commands work on a fresh
-clone (set `HOST_PYTHON` to use another interpreter for the venv). `.ci/run` installs the Debian
+ngspice. On first use `make` creates `build/venv` and installs the project into it with its
+PyPI packages, `klayout` for drawing, `liberty-parser` for reading and writing Liberty and
+`pytest` for the tests, so both commands work on a fresh clone (set `HOST_PYTHON` to use another
+interpreter for the venv). `.ci/run` installs the Debian
 packages it uses and calls `make test`.
 
 ## Sign-off
