@@ -623,7 +623,9 @@ bisection whose answer lies outside its window stops the run and names the point
      - 47 (D to QB and WL to QB of 5 slews each, 6 capacitances, 1 leakage, and 10 bisection
        rounds of 3 runs)
 
-All of it took 8 min 3 s on the eight cores of this machine on 2026-12-20, and CHAR_TWO_CORES.
+All of it took 8 min 3 s on the eight cores of this machine on 2026-12-20, and 17 min 0 s in a
+CI run held to two cores the same day. We budget 25 of CI's 60 minutes on two cores for it; the
+bisection rounds of the bit, which run one after another, take most of it.
 
 The characteriser's own figures are checked in ``tests/test_characterise.py`` at one point each.
 px_wld_2's A takes 3.49 fF at tt, inside a hand bracket of 2.34 fF (the gate overlaps and the
