@@ -18,7 +18,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/px_site.lef
 STUDY_GDS := $(STUDY:%=build/study/gds/%.gds)
 STUDY_LEF := $(STUDY:%=build/study/lef/%.lef)
 
-.PHONY: all gds lef lib study study-results views test unit signoff pending clean venv
+.PHONY: all gds lef lib verilog study study-results views test unit signoff pending clean venv
 .DELETE_ON_ERROR:
 
 all: gds lef study lib
@@ -61,7 +61,6 @@ $(LIB) &: $(EXTRACTED) plexbit/characterise.py | $(VENV_READY)
 	$(PYTHON) -m plexbit characterise --out build/lib
 
 # behavioural models: cells/NAME.v with specify delays from the tt Liberty
-.PHONY: verilog
 verilog: $(CELLS:%=verilog/%.v)
 
 $(CELLS:%=verilog/%.v): verilog/%.v: lib/plexbit_tt_1p20V_25C.lib cells/%.v plexbit/specify.py | $(VENV_READY)

@@ -227,17 +227,9 @@ def arc_deck(spec, arc, corner, netlist, slew_ns):
     full = ramp_ns(slew_ns)
     high = full + SETTLE_NS
     lines = header(corner, netlist, f"{spec.name} {arc.related} to {arc.output}, slew {slew_ns} ns")
-    for k, load in enumerate(spec.loads_pf):
+    for k in range(len(spec.loads_pf)):
         nodes = {pin: f"{pin.lower()}_{k}" for pin in spec.inputs + tuple(spec.outputs)}
-        lines.append(f"vdd_{k} vdd_{k} 0 {{vdd}}")
-        lines.append(pulse_source(f"vin_{k}", nodes[arc.related], True, START_NS, full, high))
-        partner = spec.partners.get(arc.related)
-        if partner:
-            lines.append(pulse_source(f"vpartner_{k}", nodes[partner], False, START_NS, full, high))
-        for pin, value in arc.side:
-            lines.append(f"vside_{pin.lower()}_{k} {nodes[pin]} 0 {level(value)}")
-        lines.append(instance(spec, netlist, f"cell_{k}", nodes, f"vdd_{k}"))
-        lines.append(f"cload_{k} {nodes[arc.output]} 0 {load}p")
+        lines += switched_copy(spec, netlist, arc, k, nodes, True, full, high, arc.side)
     end = START_NS + 2 * high + 2 * full
     lines.append(f".tran {TSTEP_PS}p {end:.6g}n")
     lines += arc_measures(spec, arc, full, high)
@@ -276,7 +268,6 @@ def arc_tables(spec, arc, corner, logs):
     rises = output_edges(arc)
     tables = {(kind, edge): np.zeros((len(SLEWS_NS), len(spec.loads_pf)))
               for kind in ("delay", "slew", "energy") for edge in ("rise", "fall")}
-    high = None
     for i, (slew, text) in enumerate(zip(SLEWS_NS, logs)):
         names = ["supply_v"] + [f"{kind}_{edge}_{k}" for kind in ("d", "s", "q") for edge in rises
                                 for k in range(len(spec.loads_pf))]
@@ -309,19 +300,20 @@ def arc_tables(spec, arc, corner, logs):
 
 # three-state enable
 
-def switched_copy(spec, netlist, enable, k, nodes, rising, full, side):
-    """Copy k of the cell: its supply, the related pin's one edge and its complement's, the data
-    inputs held at side, and its load (copy k is load k of the two halves)."""
+def switched_copy(spec, netlist, arc, k, nodes, rising, full, high, side):
+    """Copy k of the cell for an arc or enable: its supply, the related pin's edge and the
+    opposite one high ns later with its complement's, the other inputs held at side, and its load
+    (copy k takes load k, counted again from the first in the second half of a two-edge deck)."""
     loads = spec.loads_pf
     lines = [f"vdd_{k} vdd_{k} 0 {{vdd}}",
-             pulse_source(f"vin_{k}", nodes[enable.related], rising, START_NS, full, 4 * SETTLE_NS)]
-    partner = spec.partners.get(enable.related)
+             pulse_source(f"vin_{k}", nodes[arc.related], rising, START_NS, full, high)]
+    partner = spec.partners.get(arc.related)
     if partner:
-        lines.append(pulse_source(f"vpartner_{k}", nodes[partner], not rising, START_NS, full, 4 * SETTLE_NS))
+        lines.append(pulse_source(f"vpartner_{k}", nodes[partner], not rising, START_NS, full, high))
     for pin, value in side:
         lines.append(f"vside_{pin.lower()}_{k} {nodes[pin]} 0 {level(value)}")
     lines.append(instance(spec, netlist, f"cell_{k}", nodes, f"vdd_{k}"))
-    lines.append(f"cload_{k} {nodes[enable.output]} 0 {loads[k % len(loads)]}p")
+    lines.append(f"cload_{k} {nodes[arc.output]} 0 {loads[k % len(loads)]}p")
     return lines
 
 
@@ -335,7 +327,7 @@ def enable_deck(spec, enable, corner, netlist, slew_ns):
     for k in range(2 * len(loads)):
         edge = "rise" if k < len(loads) else "fall"
         nodes = {pin: f"{pin.lower()}_{k}" for pin in spec.inputs + tuple(spec.outputs)}
-        lines += switched_copy(spec, netlist, enable, k, nodes, True, full, getattr(enable, edge))
+        lines += switched_copy(spec, netlist, enable, k, nodes, True, full, 4 * SETTLE_NS, getattr(enable, edge))
         if enable.node:
             # a stored 1 holds the inverting output low
             ics.append(f"v(xcell_{k}.{enable.node})={'{vdd}' if edge == 'rise' else '0'}")
@@ -366,7 +358,7 @@ def disable_deck(spec, enable, corner, netlist, slew_ns):
         edge = "rise" if k < len(loads) else "fall"
         nodes = {pin: f"{pin.lower()}_{k}" for pin in spec.inputs + tuple(spec.outputs)}
         # the output was driven low for cell_rise, so its data inputs are those of the fall
-        lines += switched_copy(spec, netlist, enable, k, nodes, False, full,
+        lines += switched_copy(spec, netlist, enable, k, nodes, False, full, 4 * SETTLE_NS,
                                getattr(enable, "fall" if edge == "rise" else "rise"))
         lines.append(f"rpull_{k} {nodes[enable.output]} {'vdd_' + str(k) if edge == 'rise' else '0'} "
                      f"{DISABLE_PULL_OHM}")
@@ -416,395 +408,6 @@ def enable_tables(spec, enable, corner, logs):
     return switched_tables(spec, corner, logs, "enable")
 
 
-# latch constraints: 3 by 3 slews, 8 bisection steps in a window of offsets that grows with the
-# ramps, so that the fast corners of the tables are found to a few ps
-CONSTRAINT_SLEWS_NS = (0.0186, 0.3294, 1.263)
-BISECTION_STEPS = 8
-OPEN_NS = 1.5
-JUDGE_NS = 1.5
-CONSTRAINT_STEP_PS = 5
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    library: str
-
-
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.2, 25, "plexbit_tt_1p20V_25C"),
-    "ss": Corner("ss", "ss", 1.08, 125, "plexbit_ss_1p08V_125C"),
-}
-
-
-@dataclass(frozen=True)
-class Arc:
-    related: str
-    output: str
-    sense: str                  # positive_unate, negative_unate
-    side: tuple = ()            # (pin, level) of the other inputs while the arc is taken
-
-
-@dataclass(frozen=True)
-class Enable:
-    """An output switched by the related pin's rise: a three-state output turned on from the other
-    rail, or a latch opened with the opposite value stored in node."""
-    related: str
-    output: str
-    sense: str
-    rise: tuple                 # (pin, level) of the data inputs that drive the output high
-    fall: tuple
-    timing_type: str = "three_state_enable"
-    node: str = ""              # the latch's storage node, preset to the output's other level
-
-
-@dataclass(frozen=True)
-class CellSpec:
-    name: str
-    inputs: tuple
-    outputs: dict               # pin: Liberty function
-    arcs: tuple
-    loads_pf: tuple
-    partners: dict = field(default_factory=dict)    # legal pairs: pin: its complement
-    three_state: dict = field(default_factory=dict)  # output: Liberty three_state
-    enables: tuple = ()
-    off: dict = field(default_factory=dict)         # three-state output: inputs that turn it off
-    latch: dict = field(default_factory=dict)       # enable, data, node (stored = !output), output
-
-    def legal(self, state):
-        return all(state[pin] != state[other] for pin, other in self.partners.items())
-
-    def states(self):
-        """Every legal input state, as {pin: 0 or 1}."""
-        found = []
-        for levels in itertools.product((0, 1), repeat=len(self.inputs)):
-            state = dict(zip(self.inputs, levels))
-            if self.legal(state):
-                found.append(state)
-        return found
-
-    def leakage_states(self):
-        """The legal input states, and for a latch each value it can hold in them, as the
-        output's level."""
-        if not self.latch:
-            return self.states()
-        found = []
-        for state in self.states():
-            if state[self.latch["enable"]]:
-                found.append(dict(state, **{self.latch["output"]: 1 - state[self.latch["data"]]}))
-            else:
-                found += [dict(state, **{self.latch["output"]: value}) for value in (0, 1)]
-        return found
-
-
-CELLS = {
-    "px_wld_2": CellSpec(
-        "px_wld_2", ("A",), {"WL": "A", "WL_B": "!A"},
-        (Arc("A", "WL", "positive_unate"), Arc("A", "WL_B", "negative_unate")),
-        (0.001, 0.004, 0.008, 0.016, 0.032)),
-    "px_rdrv_1": CellSpec(
-        "px_rdrv_1", ("A", "RE", "RE_B"), {"Z": "!A"},
-        (Arc("A", "Z", "negative_unate", (("RE", 1), ("RE_B", 0))),),
-        (0.001, 0.008, 0.016, 0.032, 0.064),
-        partners={"RE": "RE_B", "RE_B": "RE"},
-        three_state={"Z": "!RE"},
-        enables=(Enable("RE", "Z", "positive_unate", (("A", 0),), (("A", 1),)),),
-        off={"Z": (("A", 0), ("RE", 0), ("RE_B", 1))}),
-    "px_bit_1": CellSpec(
-        "px_bit_1", ("D", "WL", "WL_B"), {"QB": "IQN"},
-        (Arc("D", "QB", "negative_unate", (("WL", 1), ("WL_B", 0))),),
-        (0.001, 0.002, 0.004, 0.008, 0.016),
-        partners={"WL": "WL_B", "WL_B": "WL"},
-        enables=(Enable("WL", "QB", "non_unate", (("D", 0),), (("D", 1),), "rising_edge", "ns"),),
-        latch={"enable": "WL", "data": "D", "node": "ns", "output": "QB"}),
-}
-
-
-# ngspice
-
-def spiceinit():
-    """The kit's ngspice set-up, with one thread a run."""
-    text = kit.kit_file("libs.tech", "ngspice", ".spiceinit").read_text()
-    return text + "\nset num_threads=1\n"
-
-
-def header(corner, netlist, title):
-    models = kit.kit_file("libs.tech", "ngspice", "models", "cornerMOSlv.lib")
-    return [f"* {title}", f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}",
-            f".param vdd={corner.vdd:g}", f".include {Path(netlist).resolve()}"]
-
-
-def run_ngspice(folder, deck):
-    """The log of one batch run of deck in its own folder."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(deck)
-    env = dict(os.environ, PDK=kit.KIT_NAME, SPICE_USERINIT_DIR=str(folder))
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True, timeout=600)
-    (folder / "run.log").write_text(run.stdout)
-    if run.returncode != 0:
-        raise MeasureError(f"ngspice failed in {folder}: {run.stdout[-500:]}")
-    return run.stdout
-
-
-def run_all(jobs, workers=None):
-    """{key: log} of (key, folder, deck) jobs, one worker a core."""
-    workers = workers or os.cpu_count() or 1
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = {key: pool.submit(run_ngspice, folder, deck) for key, folder, deck in jobs}
-        return {key: future.result() for key, future in futures.items()}
-
-
-# sources
-
-def ramp_ns(slew_ns):
-    """Full time of a straight ramp whose 20 to 80 % time is slew_ns."""
-    return slew_ns / (SLEW_HIGH - SLEW_LOW)
-
-
-def pulse_source(name, node, rising_first, start_ns, full_ns, high_ns):
-    """A straight edge at start_ns and the opposite one high_ns later, in terms of vdd."""
-    first, second = ("0", "{vdd}") if rising_first else ("{vdd}", "0")
-    t1, t2 = start_ns + full_ns, start_ns + high_ns
-    return (f"{name} {node} 0 pwl(0 {first} {start_ns:.6g}n {first} {t1:.6g}n {second} "
-            f"{t2:.6g}n {second} {t2 + full_ns:.6g}n {first})")
-
-
-def level(value):
-    return "{vdd}" if value else "0"
-
-
-def instance(spec, netlist, name, nodes, supply):
-    """The cell's line in a deck, its ports in the order of the netlist simulated."""
-    pins = []
-    for port in netlist_ports(netlist, spec.name):
-        pins.append({"VDD": supply, "VSS": "0"}.get(port) or nodes[port])
-    return f"x{name} {' '.join(pins)} {spec.name}"
-
-
-def netlist_ports(netlist, cell):
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise MeasureError(f"no subcircuit {cell} in {netlist}")
-
-
-# arcs
-
-def arc_deck(spec, arc, corner, netlist, slew_ns):
-    """One copy of the cell a load, the related pin ramped up and then down."""
-    full = ramp_ns(slew_ns)
-    high = full + SETTLE_NS
-    lines = header(corner, netlist, f"{spec.name} {arc.related} to {arc.output}, slew {slew_ns} ns")
-    for k, load in enumerate(spec.loads_pf):
-        nodes = {pin: f"{pin.lower()}_{k}" for pin in spec.inputs + tuple(spec.outputs)}
-        lines.append(f"vdd_{k} vdd_{k} 0 {{vdd}}")
-        lines.append(pulse_source(f"vin_{k}", nodes[arc.related], True, START_NS, full, high))
-        partner = spec.partners.get(arc.related)
-        if partner:
-            lines.append(pulse_source(f"vpartner_{k}", nodes[partner], False, START_NS, full, high))
-        for pin, value in arc.side:
-            lines.append(f"vside_{pin.lower()}_{k} {nodes[pin]} 0 {level(value)}")
-        lines.append(instance(spec, netlist, f"cell_{k}", nodes, f"vdd_{k}"))
-        lines.append(f"cload_{k} {nodes[arc.output]} 0 {load}p")
-    end = START_NS + 2 * high + 2 * full
-    lines.append(f".tran {TSTEP_PS}p {end:.6g}n")
-    lines += arc_measures(spec, arc, full, high)
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-def output_edges(arc):
-    """The output's edge after the related pin's rise, then after its fall."""
-    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
-
-
-def arc_measures(spec, arc, full, high):
-    lines = []
-    rises = output_edges(arc)
-    windows = ((START_NS - 0.1, START_NS + high - 0.1), (START_NS + high - 0.1, START_NS + 2 * high - 0.1))
-    for k in range(len(spec.loads_pf)):
-        inp, out = f"{arc.related.lower()}_{k}", f"{arc.output.lower()}_{k}"
-        for edge, out_edge, (t0, t1) in zip(("rise", "fall"), rises, windows):
-            lines.append(f".meas tran d_{out_edge}_{k} trig v({inp}) val={{vdd/2}} {edge}=1 "
-                         f"targ v({out}) val={{vdd/2}} {out_edge}=1")
-            low, high_level = f"{{{SLEW_LOW}*vdd}}", f"{{{SLEW_HIGH}*vdd}}"
-            first, second = (low, high_level) if out_edge == "rise" else (high_level, low)
-            lines.append(f".meas tran s_{out_edge}_{k} trig v({out}) val={first} {out_edge}=1 "
-                         f"targ v({out}) val={second} {out_edge}=1")
-            lines.append(f".meas tran q_{out_edge}_{k} integ i(vdd_{k}) from={t0:.6g}n to={t1:.6g}n")
-        lines.append(f".meas tran i_still_{k} avg i(vdd_{k}) from=0.05n to={START_NS - 0.1:.6g}n")
-    lines.append(".meas tran supply_v find v(vdd_0) at=0.1n")
-    return lines
-
-
-def arc_tables(spec, arc, corner, logs):
-    """{(table, edge): 5 by 5 array} in ns and pJ from the logs of one arc, one log a slew."""
-    if len(logs) != len(SLEWS_NS):
-        raise MeasureError(f"{spec.name}: {len(logs)} logs for {len(SLEWS_NS)} slews")
-    rises = output_edges(arc)
-    tables = {(kind, edge): np.zeros((len(SLEWS_NS), len(spec.loads_pf)))
-              for kind in ("delay", "slew", "energy") for edge in ("rise", "fall")}
-    high = None
-    for i, (slew, text) in enumerate(zip(SLEWS_NS, logs)):
-        names = ["supply_v"] + [f"{kind}_{edge}_{k}" for kind in ("d", "s", "q") for edge in rises
-                                for k in range(len(spec.loads_pf))]
-        names += [f"i_still_{k}" for k in range(len(spec.loads_pf))]
-        values = read_log(text, names)
-        vdd = values["supply_v"]
-        if abs(vdd - corner.vdd) > 1e-6:
-            raise MeasureError(f"{spec.name}: the log ran at {vdd} V, not {corner.vdd} V")
-        high = ramp_ns(slew) + SETTLE_NS
-        for k, load in enumerate(spec.loads_pf):
-            for edge in rises:
-                delay, slew_out = values[f"d_{edge}_{k}"], values[f"s_{edge}_{k}"]
-                if delay <= 0 or slew_out <= 0:
-                    raise MeasureError(f"{spec.name} {arc.related}-{arc.output} {edge} at slew {slew} "
-                                       f"and load {load}: delay {delay}, slew {slew_out}")
-                tables[("delay", edge)][i, k] = delay * 1e9
-                tables[("slew", edge)][i, k] = slew_out * 1e9
-                # charge from the supply over the edge's window, less leakage, and less the load's
-                # charge where the output rises
-                charge = -values[f"q_{edge}_{k}"] + values[f"i_still_{k}"] * high * 1e-9
-                if edge == "rise":
-                    charge -= load * 1e-12 * vdd
-                tables[("energy", edge)][i, k] = charge * vdd * 1e12
-            # one edge may give a little charge back to the supplies, a whole cycle may not
-            if tables[("energy", "rise")][i, k] + tables[("energy", "fall")][i, k] <= 0:
-                raise MeasureError(f"{spec.name} {arc.related}-{arc.output} at slew {slew} and load {load}: "
-                                   f"a rise and a fall take no energy from the supplies")
-    return tables
-
-
-# three-state enable
-
-def switched_copy(spec, netlist, enable, k, nodes, rising, full, side):
-    """Copy k of the cell: its supply, the related pin's one edge and its complement's, the data
-    inputs held at side, and its load (copy k is load k of the two halves)."""
-    loads = spec.loads_pf
-    lines = [f"vdd_{k} vdd_{k} 0 {{vdd}}",
-             pulse_source(f"vin_{k}", nodes[enable.related], rising, START_NS, full, 4 * SETTLE_NS)]
-    partner = spec.partners.get(enable.related)
-    if partner:
-        lines.append(pulse_source(f"vpartner_{k}", nodes[partner], not rising, START_NS, full, 4 * SETTLE_NS))
-    for pin, value in side:
-        lines.append(f"vside_{pin.lower()}_{k} {nodes[pin]} 0 {level(value)}")
-    lines.append(instance(spec, netlist, f"cell_{k}", nodes, f"vdd_{k}"))
-    lines.append(f"cload_{k} {nodes[enable.output]} 0 {loads[k % len(loads)]}p")
-    return lines
-
-
-def enable_deck(spec, enable, corner, netlist, slew_ns):
-    """Copies k for the output's rise and len(loads) + k for its fall, each load once; the output
-    starts at the other rail, and the related pin rises once."""
-    full = ramp_ns(slew_ns)
-    loads = spec.loads_pf
-    lines = header(corner, netlist, f"{spec.name} {enable.related} enabling {enable.output}, slew {slew_ns} ns")
-    ics = []
-    for k in range(2 * len(loads)):
-        edge = "rise" if k < len(loads) else "fall"
-        nodes = {pin: f"{pin.lower()}_{k}" for pin in spec.inputs + tuple(spec.outputs)}
-        lines += switched_copy(spec, netlist, enable, k, nodes, True, full, getattr(enable, edge))
-        if enable.node:
-            # a stored 1 holds the inverting output low
-            ics.append(f"v(xcell_{k}.{enable.node})={'{vdd}' if edge == 'rise' else '0'}")
-        else:
-            ics.append(f"v({nodes[enable.output]})={'0' if edge == 'rise' else '{vdd}'}")
-    lines.append(".ic " + " ".join(ics))
-    end = START_NS + full + 2 * SETTLE_NS
-    lines.append(f".tran {TSTEP_PS}p {end:.6g}n")
-    low, high_level = f"{{{SLEW_LOW}*vdd}}", f"{{{SLEW_HIGH}*vdd}}"
-    for k in range(2 * len(loads)):
-        edge = "rise" if k < len(loads) else "fall"
-        inp, out = f"{enable.related.lower()}_{k}", f"{enable.output.lower()}_{k}"
-        first, second = (low, high_level) if edge == "rise" else (high_level, low)
-        lines.append(f".meas tran d_{k} trig v({inp}) val={{vdd/2}} rise=1 targ v({out}) val={{vdd/2}} {edge}=1")
-        lines.append(f".meas tran s_{k} trig v({out}) val={first} {edge}=1 targ v({out}) val={second} {edge}=1")
-    lines.append(".meas tran supply_v find v(vdd_0) at=0.1n")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-def disable_deck(spec, enable, corner, netlist, slew_ns):
-    """Copies k (output at 0, cell_rise, pulled up) and len(loads) + k (output at 1, cell_fall,
-    pulled down); the related pin falls once, from the enabled state."""
-    full = ramp_ns(slew_ns)
-    loads = spec.loads_pf
-    lines = header(corner, netlist, f"{spec.name} {enable.related} disabling {enable.output}, slew {slew_ns} ns")
-    for k in range(2 * len(loads)):
-        edge = "rise" if k < len(loads) else "fall"
-        nodes = {pin: f"{pin.lower()}_{k}" for pin in spec.inputs + tuple(spec.outputs)}
-        # the output was driven low for cell_rise, so its data inputs are those of the fall
-        lines += switched_copy(spec, netlist, enable, k, nodes, False, full,
-                               getattr(enable, "fall" if edge == "rise" else "rise"))
-        lines.append(f"rpull_{k} {nodes[enable.output]} {'vdd_' + str(k) if edge == 'rise' else '0'} "
-                     f"{DISABLE_PULL_OHM}")
-    lines.append(f".tran {TSTEP_PS}p {DISABLE_END_NS:.6g}n")
-    low, high_level = f"{{{SLEW_LOW}*vdd}}", f"{{{SLEW_HIGH}*vdd}}"
-    for k in range(2 * len(loads)):
-        edge = "rise" if k < len(loads) else "fall"
-        inp, out = f"{enable.related.lower()}_{k}", f"{enable.output.lower()}_{k}"
-        target = f"{{{DISABLE_MOVE}*vdd}}" if edge == "rise" else f"{{{1 - DISABLE_MOVE}*vdd}}"
-        first, second = (low, high_level) if edge == "rise" else (high_level, low)
-        lines.append(f".meas tran d_{k} trig v({inp}) val={{vdd/2}} fall=1 targ v({out}) val={target} {edge}=1")
-        lines.append(f".meas tran s_{k} trig v({out}) val={first} {edge}=1 targ v({out}) val={second} {edge}=1")
-    lines.append(".meas tran supply_v find v(vdd_0) at=0.1n")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-def disable_tables(spec, enable, corner, logs):
-    if len(logs) != len(SLEWS_NS):
-        raise MeasureError(f"{spec.name}: {len(logs)} logs for {len(SLEWS_NS)} slews")
-    loads = spec.loads_pf
-    tables = {(kind, edge): np.zeros((len(SLEWS_NS), len(loads)))
-              for kind in ("delay", "slew") for edge in ("rise", "fall")}
-    for i, text in enumerate(logs):
-        values = read_log(text, ["supply_v"] + [f"{kind}_{k}" for kind in ("d", "s") for k in range(2 * len(loads))])
-        if abs(values["supply_v"] - corner.vdd) > 1e-6:
-            raise MeasureError(f"{spec.name}: the log ran at {values['supply_v']} V, not {corner.vdd} V")
-        for k in range(2 * len(loads)):
-            edge = "rise" if k < len(loads) else "fall"
-            delay = values[f"d_{k}"]
-            # on a slow edge the weakening stack lets the pull move the output before the related
-            # pin reaches half the supply, so the delay may be a little negative
-            if delay <= -ramp_ns(SLEWS_NS[i]) / 2 * 1e-9:
-                raise MeasureError(f"{spec.name} disable {edge}: the output moved {delay} s before its cause")
-            if values[f"s_{k}"] <= 0:
-                raise MeasureError(f"{spec.name} disable {edge}: slew {values[f's_{k}']}")
-            tables[("delay", edge)][i, k % len(loads)] = delay * 1e9
-            tables[("slew", edge)][i, k % len(loads)] = values[f"s_{k}"] * 1e9
-    return tables
-
-
-def enable_tables(spec, enable, corner, logs):
-    if len(logs) != len(SLEWS_NS):
-        raise MeasureError(f"{spec.name}: {len(logs)} logs for {len(SLEWS_NS)} slews")
-    loads = spec.loads_pf
-    tables = {(kind, edge): np.zeros((len(SLEWS_NS), len(loads)))
-              for kind in ("delay", "slew") for edge in ("rise", "fall")}
-    for i, text in enumerate(logs):
-        values = read_log(text, ["supply_v"] + [f"{kind}_{k}" for kind in ("d", "s") for k in range(2 * len(loads))])
-        if abs(values["supply_v"] - corner.vdd) > 1e-6:
-            raise MeasureError(f"{spec.name}: the log ran at {values['supply_v']} V, not {corner.vdd} V")
-        for k in range(2 * len(loads)):
-            edge = "rise" if k < len(loads) else "fall"
-            delay, slew_out = values[f"d_{k}"], values[f"s_{k}"]
-            # RE_B's fall turns the PMOS on before RE reaches half the supply on a slow edge, so
-            # an enable delay may be negative, though not before the edges start; its slew may not
-            if slew_out <= 0 or delay <= -ramp_ns(SLEWS_NS[i]) / 2 * 1e-9:
-                raise MeasureError(f"{spec.name} enable {edge}: delay {delay}, slew {slew_out}")
-            tables[("delay", edge)][i, k % len(loads)] = delay * 1e9
-            tables[("slew", edge)][i, k % len(loads)] = slew_out * 1e9
-    return tables
-
-
 # latch constraints
 
 @dataclass(frozen=True)
@@ -832,8 +435,9 @@ def constraint_points():
 
 
 def point_stimulus(point, offset_ns):
-    """(WL rise start, WL fall start, D waveform points, the value that must be stored) of one
-    copy; offset_ns is the setup, hold or pulse width being tried, between half-supply crossings."""
+    """(WL rise start, WL fall start, WL's full ramp, D's waveform points, the value that must be
+    stored, WL's closing crossing) of one copy; offset_ns is the setup, hold or pulse width being
+    tried, between half-supply crossings."""
     wl_full = ramp_ns(CONSTRAINT_SLEWS_NS[point.enable_slew])
     d_full = ramp_ns(CONSTRAINT_SLEWS_NS[point.data_slew])
     rise_start = START_NS
@@ -872,7 +476,7 @@ def enable_pulse_pwl(rise_start, fall_start, full):
 
 
 def constraint_deck(spec, corner, netlist, points, offsets):
-    """One copy of the cell for each point at its offset, QB at the largest load."""
+    """One copy of the cell for each point at its offset, QB at the point's load."""
     latch = spec.latch
     lines = header(corner, netlist, f"{spec.name} constraints")
     ics, ends = [], []
