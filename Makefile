@@ -19,7 +19,7 @@ STUDY_GDS := $(STUDY:%=build/study/gds/%.gds)
 STUDY_LEF := $(STUDY:%=build/study/lef/%.lef)
 
 .PHONY: all gds lef lib verilog study study-results views test unit signoff pending clean venv \
-	array pin-access pictures
+	array pin-access pictures bench-characterise
 .DELETE_ON_ERROR:
 
 all: gds lef study lib array
@@ -60,6 +60,11 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice lef/%.lef
 
 $(LIB) &: $(EXTRACTED) plexbit/characterise.py | $(VENV_READY)
 	$(PYTHON) -m plexbit characterise --out build/lib
+
+# the characteriser's time on the cores it is given (taskset -c 0,1 make bench-characterise), by
+# cell and arc family
+bench-characterise: $(EXTRACTED) | $(VENV_READY)
+	$(PYTHON) -m plexbit.char_bench
 
 # behavioural models: cells/NAME.v with specify delays from the tt Liberty
 verilog: $(CELLS:%=verilog/%.v)

@@ -16,8 +16,10 @@ import concurrent.futures
 import itertools
 import math
 import os
+import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -154,9 +156,9 @@ CELLS = {
 # ngspice
 
 def spiceinit():
-    """The kit's ngspice set-up, with one thread a run."""
+    """The kit's ngspice set-up, with one thread a run and its run statistics printed."""
     text = kit.kit_file("libs.tech", "ngspice", ".spiceinit").read_text()
-    return text + "\nset num_threads=1\n"
+    return text + "\nset num_threads=1\noption acct\n"
 
 
 def header(corner, netlist, title):
@@ -172,17 +174,35 @@ def run_ngspice(folder, deck):
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(deck)
     env = dict(os.environ, PDK=kit.KIT_NAME, SPICE_USERINIT_DIR=str(folder))
+    start = time.monotonic()
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=subprocess.PIPE,
                          stderr=subprocess.STDOUT, text=True, timeout=600)
+    wall = time.monotonic() - start
     (folder / "run.log").write_text(run.stdout)
     if run.returncode != 0:
         raise MeasureError(f"ngspice failed in {folder}: {run.stdout[-500:]}")
+    (folder / "run.time").write_text(run_time(deck, run.stdout, wall))
     return run.stdout
+
+
+def run_time(deck, log, wall):
+    """One line of a run's cost: wall seconds, ngspice's analysis seconds, simulated ns and
+    timepoints, for the characterisation benchmark."""
+    analysis = re.search(r"(?m)^Total analysis time \(seconds\) = (\S+)", log)
+    points = re.search(r"(?m)^Transient timepoints = (\d+)", log)
+    stops = [float(m[1]) for m in re.finditer(r"(?m)^\.tran \S+ (\S+)n", deck)]
+    return (f"wall_s={wall:.3f} analysis_s={analysis[1] if analysis else 'none'} "
+            f"simulated_ns={sum(stops):.6g} timepoints={points[1] if points else 'none'}\n")
+
+
+def cores():
+    """The cores this process may run on."""
+    return len(os.sched_getaffinity(0))
 
 
 def run_all(jobs, workers=None):
     """{key: log} of (key, folder, deck) jobs, one worker a core."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         futures = {key: pool.submit(run_ngspice, folder, deck) for key, folder, deck in jobs}
         return {key: future.result() for key, future in futures.items()}
