@@ -58,13 +58,13 @@ build/lef/px_site.lef: $(SOURCES) | $(VENV_READY)
 build/extracted/%.spice: build/gds/%.gds cells/%.spice lef/%.lef
 	$(SIGNOFF) extract signoff/plexbit.toml $*
 
-$(LIB) &: $(EXTRACTED) plexbit/characterise.py | $(VENV_READY)
-	$(PYTHON) -m plexbit characterise --out build/lib
+$(LIB) &: $(EXTRACTED) $(CELLS:%=cells/%.py) plexbit/characterise.py plexbit/cellspec.py | $(VENV_READY)
+	$(PYTHON) -m plexbit characterise $(CELLS) --out build/lib
 
 # the characteriser's time on the cores it is given (taskset -c 0,1 make bench-characterise), by
 # cell and arc family
 bench-characterise: $(EXTRACTED) | $(VENV_READY)
-	$(PYTHON) -m plexbit.char_bench
+	$(PYTHON) -m plexbit.char_bench $(CELLS)
 
 # behavioural models: cells/NAME.v with specify delays from the tt Liberty
 verilog: $(CELLS:%=verilog/%.v)

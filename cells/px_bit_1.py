@@ -1,8 +1,19 @@
 # px_bit_1 plan: input gate and clocked feedback in the bottom half, forward inverter on top
 
+from plexbit.cellspec import Arc, CellSpec, Enable
+
 SITES = 5
 
 DIRECTIONS = {"D": "INPUT", "WL": "INPUT", "WL_B": "INPUT", "QB": "OUTPUT"}
+
+# Liberty view: a latch open while WL is high, storing !QB on ns
+LIBERTY = CellSpec(
+    outputs={"QB": "IQN"},
+    arcs=(Arc("D", "QB", "negative_unate", (("WL", 1), ("WL_B", 0))),),
+    loads_pf=(0.001, 0.002, 0.004, 0.008, 0.016),
+    partners={"WL": "WL_B", "WL_B": "WL"},
+    enables=(Enable("WL", "QB", "non_unate", (("D", 0),), (("D", 1),), "rising_edge", "ns"),),
+    latch={"enable": "WL", "data": "D", "node": "ns", "output": "QB"})
 
 
 def draw(cell):

@@ -1,8 +1,20 @@
 # px_rdrv_1 plan: both stacks in the bottom half, A and RE_B contacted over the VDD rail
 
+from plexbit.cellspec import Arc, CellSpec, Enable
+
 SITES = 3
 
 DIRECTIONS = {"A": "INPUT", "RE": "INPUT", "RE_B": "INPUT", "Z": "OUTPUT"}
+
+# Liberty view: Z driven while RE is high, its capacitance taken with the driver off
+LIBERTY = CellSpec(
+    outputs={"Z": "!A"},
+    arcs=(Arc("A", "Z", "negative_unate", (("RE", 1), ("RE_B", 0))),),
+    loads_pf=(0.001, 0.008, 0.016, 0.032, 0.064),
+    partners={"RE": "RE_B", "RE_B": "RE"},
+    three_state={"Z": "!RE"},
+    enables=(Enable("RE", "Z", "positive_unate", (("A", 0),), (("A", 1),)),),
+    off={"Z": (("A", 0), ("RE", 0), ("RE_B", 1))})
 
 
 def draw(cell):

@@ -1,8 +1,16 @@
 # px_wld_2 plan: first stage in the bottom half, second stage of two fingers in the top half
 
+from plexbit.cellspec import Arc, CellSpec
+
 SITES = 4
 
 DIRECTIONS = {"A": "INPUT", "WL": "OUTPUT", "WL_B": "OUTPUT"}
+
+# Liberty view: both outputs switch on one edge of A
+LIBERTY = CellSpec(
+    outputs={"WL": "A", "WL_B": "!A"},
+    arcs=(Arc("A", "WL", "positive_unate"), Arc("A", "WL_B", "negative_unate")),
+    loads_pf=(0.001, 0.004, 0.008, 0.016, 0.032))
 
 
 def draw(cell):

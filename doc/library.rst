@@ -594,11 +594,41 @@ Characterisation
 ================
 
 ``make lib`` extracts each cell with ``signoff extract`` and runs ``python -m plexbit
-characterise``, which writes ``build/lib/plexbit_tt_1p20V_25C.lib`` and
-``build/lib/plexbit_ss_1p08V_125C.lib``. ``make views`` copies them to ``lib/`` and writes the
-Verilog models in ``verilog/`` from ``cells/NAME.v`` with a specify block taken from the tt file
-(``plexbit/specify.py``). The characteriser simulates the extracted netlists and nothing else,
-each ngspice run in its own folder with one thread, one worker a core.
+characterise`` on the cells that the Makefile names, which writes
+``build/lib/plexbit_tt_1p20V_25C.lib`` and ``build/lib/plexbit_ss_1p08V_125C.lib``. ``make
+views`` copies them to ``lib/`` and writes the Verilog models in ``verilog/`` from
+``cells/NAME.v`` with a specify block taken from the tt file (``plexbit/specify.py``). The
+characteriser simulates the extracted netlists and nothing else, each ngspice process in its own
+folder with one thread, one worker a core of those the process may use.
+
+The characteriser names no cell. Each plan file gives its cell's logic as ``LIBERTY``, a
+``CellSpec`` of ``plexbit/cellspec.py``, and the input pins come from the plan's ``DIRECTIONS``:
+
+.. list-table:: Cell description in the plan
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Field
+     - Content
+   * - outputs
+     - each output pin and its Liberty function
+   * - arcs
+     - related pin, output, timing sense, and the levels of the other inputs while it is taken
+   * - loads_pf
+     - the five loads of the delay, slew and energy tables
+   * - partners
+     - legal complementary pairs, which switch together (RE and RE_B, WL and WL_B)
+   * - three_state, off
+     - a three-state output's Liberty condition, and the inputs that turn it off for its
+       capacitance
+   * - enables
+     - an output switched by a rising enable, a three-state enable or a latch opening
+   * - latch
+     - enable, data, storage node and output of a latch, for the constraints
+
+A new cell is its schematic, its plan with this description, its Verilog model and a line in
+the Makefile and ``signoff/plexbit.toml``. The loader refuses a plan with no description, with
+outputs other than its pins, or with an arc on a pin the cell does not have.
 
 Every input is a straight ramp whose 20 to 80 % time is the table's slew, and the complement of
 a legal pair (RE_B, WL_B) ramps the other way at the same time. Delays are taken at half the
@@ -632,31 +662,187 @@ max_capacitance (the second review's case S1). Hold is taken at the smallest and
 load, and the worse is kept, because a light QB takes a late data edge more readily. A
 bisection whose answer lies outside its window stops the run and names the point.
 
-.. list-table:: ngspice runs a corner
+Time steps
+----------
+
+The cells' nodes hold a few fC, below ngspice's default charge tolerance (chgtol) of 10 fC, so
+with the defaults the truncation error never limits the step and every step is the maximum. The
+first characteriser therefore set a 1 ps maximum everywhere, and a 13 ns arc deck took 17,000
+points. The decks now set chgtol to 1e-17 C and trtol to 0.1, with a 20 ps maximum. The step
+then shrinks on every edge and grows where nothing moves. On the decks we tried, a 50 ps maximum
+moved the fall energy of px_bit_1 at ss and the slowest slew by 1.3 % against the 1 ps run, and
+20 ps kept every figure within 0.35 %. ``tests/test_characterise.py`` holds that deck's tables to
+the fixed 1 ps run within 1 %.
+
+The disable decks keep a fixed 1 ps step, because their figure is a ratio of two currents,
+which the truncation error does not follow, and they end 0.5 ns after the ramp. At the fastest
+slew the ratio sits near the hundredth for the whole ramp, since RE's own coupling still drives
+a little current into Z. There the tighter tolerances change the answer: the 1 ps step alone
+gave 5.9 ps for cell_rise at ss, and 15.7 ps with them. Fixed steps of 0.2 and 0.1 ps give
+15.8 and 15.7 ps, so the tolerances are kept here as well.
+
+The latch constraints run one copy of the cell at a time. A deck with 36 copies side by side
+steps through the union of their data edges, which cover most of its time axis, so each copy
+paid for the others' edges. Each constraint deck is now a control loop that alters the three
+sources and the load between transients of a single copy (``alter @vd[pwl]``), so that each
+transient steps only through its own edges and the models are read once. A width deck holds
+the points that write one value, because its storage node is preset by ``.ic``. Every latch and
+corner is bisected in the same rounds, each round a deck for every latch, corner, kind and data
+edge, so that the ten rounds do not add up as cells and corners are added.
+
+Run time
+--------
+
+``make bench-characterise`` characterises the three cells at tt and ss on the cores that it is
+given and prints the table below from the ``run.time`` line of every ngspice process (its run
+time, ngspice's analysis time, the simulated time and the timepoints). Time outside the analysis
+is the start-up, model loading and parsing. Both runs were made with ``taskset -c 0,1 make
+bench-characterise`` on 2026-12-20, before at commit dd589ef (1 ps steps, 36 copies a
+constraint deck, the corners' bisections one after the other) and after at the commit that
+added this section.
+
+.. list-table:: Characterisation on two cores, tt and ss together
    :header-rows: 1
-   :widths: 30 70
+   :widths: 16 18 11 15 15 13 12
 
    * - Cell
-     - Runs
+     - Family
+     - Processes before / after
+     - Timepoints before
+     - Timepoints after
+     - Run time before (s)
+     - Run time after (s)
    * - px_wld_2
-     - 12 (2 arcs of 5 slews, 1 capacitance, 1 leakage)
+     - A to WL, A to WL_B
+     - 20 / 20
+     - 233,024
+     - 20,779
+     - 157.4
+     - 21.6
+   * - px_wld_2
+     - capacitance, leakage
+     - 4 / 4
+     - 17,358
+     - 1,608
+     - 2.7
+     - 1.3
    * - px_rdrv_1
-     - 23 (A to Z, enable and disable of 5 slews each, 7 capacitances, 1 leakage)
+     - A to Z
+     - 10 / 10
+     - 116,512
+     - 8,933
+     - 56.0
+     - 7.8
+   * - px_rdrv_1
+     - RE enable
+     - 10 / 10
+     - 92,968
+     - 6,302
+     - 90.6
+     - 10.2
+   * - px_rdrv_1
+     - RE disable
+     - 10 / 10
+     - 52,968
+     - 18,100
+     - 24.8
+     - 9.3
+   * - px_rdrv_1
+     - capacitance, leakage
+     - 16 / 16
+     - 120,798
+     - 8,457
+     - 17.0
+     - 4.6
    * - px_bit_1
-     - 47 (D to QB and WL to QB of 5 slews each, 6 capacitances, 1 leakage, and 10 bisection
-       rounds of 3 runs)
+     - D to QB
+     - 10 / 10
+     - 116,512
+     - 8,887
+     - 112.3
+     - 12.0
+   * - px_bit_1
+     - WL to QB (latch opening)
+     - 10 / 10
+     - 92,968
+     - 7,728
+     - 158.6
+     - 17.8
+   * - px_bit_1
+     - capacitance, leakage
+     - 14 / 14
+     - 103,558
+     - 7,240
+     - 22.5
+     - 3.6
+   * - px_bit_1
+     - setup, hold, pulse width
+     - 60 / 120
+     - 88,075 (36 copies a deck)
+     - 568,952 (one copy a transient)
+     - 547.2
+     - 162.3
+   * - all
+     -
+     - 164 / 224
+     - 1,034,741
+     - 656,986
+     - 1189.2
+     - 250.5
 
-All of it took 8 min 3 s on the eight cores of this machine on 2026-12-20, and 17 min 0 s in a
-CI run held to two cores the same day. We budget 25 of CI's 60 minutes on two cores for it; the
-bisection rounds of the bit, which run one after another, take most of it.
+The whole characterisation took 11 min 11 s before and 2 min 9 s after, on two cores. Time
+outside the analysis was 75.6 s of the 1189 s before (45.5 s of it in the constraint decks)
+and 59.8 s of 250.5 s after, so model loading was never what bounded it: the 1 ps steps and the
+constraint decks' shared time axis were. Processes and their time grow linearly with cells and
+corners, and the bisection adds no rounds for either. The same run on six cores gave the same
+Liberty files byte for byte.
+
+The Liberty of the faster characteriser was compared once, entry by entry, with the one that the
+1 ps characteriser had committed. All but the entries below agree within 0.52 %.
+
+.. list-table:: Liberty entries that moved by more than 1 %
+   :header-rows: 1
+   :widths: 38 30 32
+
+   * - Entries
+     - Before / after
+     - Why
+   * - px_rdrv_1 RE disable, 18.6 ps slew, every load, delay and transition
+     - ss 5.93 / 15.74 ps and 4.96 / 5.47 ps, tt 5.61 / 5.77 ps and 6.16 / 5.87 ps
+     - the ratio near a hundredth during the ramp, above, with 0.1 ps steps giving 15.71, 5.44,
+       5.73 and 5.84 ps
+   * - px_rdrv_1 RE disable, 96.6 ps slew, cell_rise and rise_transition
+     - tt 22.16 / 21.79 ps, ss 22.15 / 21.75 ps
+     - the same; 0.1 ps steps give 22.00 and 21.85 ps
+   * - px_rdrv_1 RE enable, cell_fall at tt, 1.263 ns slew and 1 fF
+     - 0.587 / 0.534 ps
+     - a delay of half a picosecond, 0.05 ps apart
+   * - five energy entries of px_rdrv_1 and px_bit_1 between 0.05 and 0.12 fJ
+     - one unit of the written last digit (1 aJ)
+     - rounding
+   * - px_bit_1 hold of a rising D at tt, data and enable slew 18.6 ps and 1.263 ns, and
+       1.263 ns and 18.6 ps
+     - -245.9 / -256.5 ps and -244.8 / -238.3 ps
+     - one bisection step each (10.6 and 6.6 ps)
+   * - px_bit_1 setup of a falling D at ss, data and enable slew 329 ps and 1.263 ns
+     - 504.9 / 493.3 ps
+     - one bisection step (11.6 ps)
+
+A bisection answer is defined only to its last step, the window over 256, and a decision on the
+latch's metastable edge flips with any change of the simulation. The committed Liberty files are
+those of the faster characteriser. We budget 5 of CI's 60 minutes on two cores for the
+characterisation.
 
 The characteriser's own figures are checked in ``tests/test_characterise.py`` at one point each.
 px_wld_2's A takes 3.49 fF at tt, inside a hand bracket of 2.34 fF (the gate overlaps and the
 wiring on A) to 5.00 fF (the same plus both channels at the full oxide capacitance of the kit's
 PSP model parameters). The delay from A to WL_B at 0.329 ns and 8 fF agrees within 1.3 % with a
 second run driven through sg13g2_buf_1 at the same 20 to 80 % slew. The setup of D at the
-fastest slews is tried in a direct transient 3 ps later, where the bit must store the new
-value, and 3 ps earlier, where it must not. The disable time is checked on a stand-in driver
+fastest slews is tried in a plain transient of two copies on a fixed 1 ps step, 3 ps later,
+where the bit must store the new value, and 3 ps earlier, where it must not. Three points of the
+control loop give the QB of a plain transient of each point alone within a tenth of the supply,
+and a fake latch with four different thresholds, two cells at two corners in both orders, is
+bisected to each of them in ten shared rounds. The disable time is checked on a stand-in driver
 of two ideal current sources, whose currents fall to a hundredth at times we know by hand. The
 readers are tested with broken logs, and the bisection with answers just outside its window.
 
@@ -664,8 +850,8 @@ Timing
 ======
 
 The figures below are single entries of the committed Liberty files, at an input slew of
-96.6 ps and the load given, as written by ``make lib`` on 2026-12-20 after px_bit_1 was
-re-pinned and the disable arcs were redefined. The kit's figures beside
+96.6 ps and the load given, as written by ``make lib`` on 2026-12-20 with the time steps and
+constraint decks described under Characterisation. The kit's figures beside
 them come from the kit's own Liberty (typical 1.20 V 25 C, and slow 1.08 V 125 C) at the same
 slew, its tables interpolated linearly to the same load.
 
@@ -678,7 +864,7 @@ slew, its tables interpolated linearly to the same load.
      - ss
    * - A to WL, rise / fall (ps)
      - 95.5 / 100.4
-     - 131.9 / 138.5
+     - 131.9 / 138.4
    * - A to WL_B, rise / fall (ps)
      - 105.2 / 88.1
      - 142.7 / 118.0
@@ -706,8 +892,8 @@ slew, its tables interpolated linearly to the same load.
      - 212.2 / 139.5
      - 316.0 / 206.2
    * - Disable, Z from low / from high (ps), px_rdrv_1 (RE) at any load
-     - 22.2 / 26.1
-     - 22.2 / 25.3
+     - 21.8 / 26.4
+     - 21.8 / 25.2
    * - Disable from low (ps), sg13g2_einvn_2 (TE_B) at any load
      - 81.3
      - 113.8
@@ -747,7 +933,7 @@ slew, its tables interpolated linearly to the same load.
      - -88.6 / -78.1 and -108.0 / -35.6
      - -119.8 / -104.0 and -164.0 / -60.2
    * - Least WL high pulse (ps), px_bit_1
-     - 121.7
+     - 121.8
      - 176.4
    * - Pin capacitance D / WL / WL_B (fF), px_bit_1
      - 6.09 / 1.52 / 1.77

@@ -63,6 +63,7 @@ def table(totals):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plexbit.char_bench")
+    parser.add_argument("cells", nargs="+")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--runs", default="build/bench-characterise/runs")
     parser.add_argument("--out", default="build/bench-characterise/lib")
@@ -70,7 +71,7 @@ def main(argv=None):
     shutil.rmtree(args.runs, ignore_errors=True)
     workers = characterise.cores()
     start = time.monotonic()
-    status = characterise.main(["--netlists", args.netlists, "--runs", args.runs, "--out", args.out,
+    status = characterise.main([*args.cells, "--netlists", args.netlists, "--runs", args.runs, "--out", args.out,
                                 "--workers", str(workers)])
     elapsed = time.monotonic() - start
     if status:

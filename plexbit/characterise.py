@@ -1,15 +1,7 @@
 """Characteriser: Liberty at tt and ss for the library's cells, from ngspice on the netlists that
-`signoff extract` writes and on nothing else.
-
-Each cell is described below by its pins, functions and arcs. Every arc is simulated on a grid of
-input slews and output loads, one ngspice run a slew with one copy of the cell a load (a three-state
-disable, whose time does not see the load, takes one copy an edge), each run in its own folder
-with one thread, and the runs are shared over one worker a core. The input is a
-straight ramp whose 20 to 80 % time is the slew, as signoff drives it; delays are taken at half
-the supply and output slews from 20 to 80 %. Pin capacitance is charge over swing from an ideal
-ramp, leakage the supply power of each legal input state, and the energy of an arc is that of
-the supplies over its edge, less leakage and the load's C·V². `python -m plexbit characterise`
-writes lib/plexbit_tt_1p20V_25C.lib and lib/plexbit_ss_1p08V_125C.lib.
+`signoff extract` writes and on nothing else. Each cell describes its pins, functions and arcs in
+its plan (LIBERTY), and the decks are made from that; doc/library.rst gives the definitions of
+every figure. `python -m plexbit characterise CELL...` writes one Liberty file a corner.
 """
 
 import concurrent.futures
@@ -20,18 +12,31 @@ import re
 import subprocess
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from plexbit import kit
+from plexbit import cellspec, kit
 from plexbit.log import MeasureError, read_log
 
 SLEWS_NS = (0.0186, 0.0966, 0.3294, 0.6408, 1.263)
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-TSTEP_PS = 1
+
+# Time steps. A node of these cells holds a few fC, below ngspice's default charge tolerance of
+# 10 fC, so by default the truncation error never limits the step and every step is the maximum:
+# a 1 ps maximum gave 17,000 points on a 13 ns deck. With the charge tolerance at 1e-17 C and a
+# tenth of the default truncation tolerance the steps shrink on edges and grow where nothing
+# moves, and 20 ps at most kept the arc, enable and capacitance tables within 0.52 % of the
+# 1 ps runs, but for one enable delay of half a picosecond.
+TRAN_OPTIONS = ".options chgtol=1e-17 trtol=0.1"
+TSTEP_PS = 10
+TMAX_PS = 20
+# The disable time is a ratio of two currents, which the truncation error does not follow, so
+# those decks keep a fixed 1 ps step over a window that ends soon after the ramp.
+DISABLE_STEP_PS = 1
+DISABLE_AFTER_NS = 0.5
 START_NS = 0.5
 SETTLE_NS = 4.0
 CAP_RAMP_NS = 0.1
@@ -52,7 +57,6 @@ CONSTRAINT_SLEWS_NS = (0.0186, 0.3294, 1.263)
 BISECTION_STEPS = 8
 OPEN_NS = 1.5
 JUDGE_NS = 1.5
-CONSTRAINT_STEP_PS = 5
 
 
 @dataclass(frozen=True)
@@ -70,89 +74,6 @@ CORNERS = {
 }
 
 
-@dataclass(frozen=True)
-class Arc:
-    related: str
-    output: str
-    sense: str                  # positive_unate, negative_unate
-    side: tuple = ()            # (pin, level) of the other inputs while the arc is taken
-
-
-@dataclass(frozen=True)
-class Enable:
-    """An output switched by the related pin's rise: a three-state output turned on from the other
-    rail, or a latch opened with the opposite value stored in node."""
-    related: str
-    output: str
-    sense: str
-    rise: tuple                 # (pin, level) of the data inputs that drive the output high
-    fall: tuple
-    timing_type: str = "three_state_enable"
-    node: str = ""              # the latch's storage node, preset to the output's other level
-
-
-@dataclass(frozen=True)
-class CellSpec:
-    name: str
-    inputs: tuple
-    outputs: dict               # pin: Liberty function
-    arcs: tuple
-    loads_pf: tuple
-    partners: dict = field(default_factory=dict)    # legal pairs: pin: its complement
-    three_state: dict = field(default_factory=dict)  # output: Liberty three_state
-    enables: tuple = ()
-    off: dict = field(default_factory=dict)         # three-state output: inputs that turn it off
-    latch: dict = field(default_factory=dict)       # enable, data, node (stored = !output), output
-
-    def legal(self, state):
-        return all(state[pin] != state[other] for pin, other in self.partners.items())
-
-    def states(self):
-        """Every legal input state, as {pin: 0 or 1}."""
-        found = []
-        for levels in itertools.product((0, 1), repeat=len(self.inputs)):
-            state = dict(zip(self.inputs, levels))
-            if self.legal(state):
-                found.append(state)
-        return found
-
-    def leakage_states(self):
-        """The legal input states, and for a latch each value it can hold in them, as the
-        output's level."""
-        if not self.latch:
-            return self.states()
-        found = []
-        for state in self.states():
-            if state[self.latch["enable"]]:
-                found.append(dict(state, **{self.latch["output"]: 1 - state[self.latch["data"]]}))
-            else:
-                found += [dict(state, **{self.latch["output"]: value}) for value in (0, 1)]
-        return found
-
-
-CELLS = {
-    "px_wld_2": CellSpec(
-        "px_wld_2", ("A",), {"WL": "A", "WL_B": "!A"},
-        (Arc("A", "WL", "positive_unate"), Arc("A", "WL_B", "negative_unate")),
-        (0.001, 0.004, 0.008, 0.016, 0.032)),
-    "px_rdrv_1": CellSpec(
-        "px_rdrv_1", ("A", "RE", "RE_B"), {"Z": "!A"},
-        (Arc("A", "Z", "negative_unate", (("RE", 1), ("RE_B", 0))),),
-        (0.001, 0.008, 0.016, 0.032, 0.064),
-        partners={"RE": "RE_B", "RE_B": "RE"},
-        three_state={"Z": "!RE"},
-        enables=(Enable("RE", "Z", "positive_unate", (("A", 0),), (("A", 1),)),),
-        off={"Z": (("A", 0), ("RE", 0), ("RE_B", 1))}),
-    "px_bit_1": CellSpec(
-        "px_bit_1", ("D", "WL", "WL_B"), {"QB": "IQN"},
-        (Arc("D", "QB", "negative_unate", (("WL", 1), ("WL_B", 0))),),
-        (0.001, 0.002, 0.004, 0.008, 0.016),
-        partners={"WL": "WL_B", "WL_B": "WL"},
-        enables=(Enable("WL", "QB", "non_unate", (("D", 0),), (("D", 1),), "rising_edge", "ns"),),
-        latch={"enable": "WL", "data": "D", "node": "ns", "output": "QB"}),
-}
-
-
 # ngspice
 
 def spiceinit():
@@ -164,7 +85,11 @@ def spiceinit():
 def header(corner, netlist, title):
     models = kit.kit_file("libs.tech", "ngspice", "models", "cornerMOSlv.lib")
     return [f"* {title}", f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}",
-            f".param vdd={corner.vdd:g}", f".include {Path(netlist).resolve()}"]
+            f".param vdd={corner.vdd:g}", f".include {Path(netlist).resolve()}", TRAN_OPTIONS]
+
+
+def tran(end_ns, tmax_ps=TMAX_PS):
+    return f".tran {min(TSTEP_PS, tmax_ps)}p {end_ns:.6g}n 0 {tmax_ps}p"
 
 
 def run_ngspice(folder, deck):
@@ -190,7 +115,7 @@ def run_time(deck, log, wall):
     timepoints, for the characterisation benchmark."""
     analysis = re.search(r"(?m)^Total analysis time \(seconds\) = (\S+)", log)
     points = re.search(r"(?m)^Transient timepoints = (\d+)", log)
-    stops = [float(m[1]) for m in re.finditer(r"(?m)^\.tran \S+ (\S+)n", deck)]
+    stops = [float(m[1]) for m in re.finditer(r"(?m)^\.?tran \S+ (\S+)n", deck)]
     return (f"wall_s={wall:.3f} analysis_s={analysis[1] if analysis else 'none'} "
             f"simulated_ns={sum(stops):.6g} timepoints={points[1] if points else 'none'}\n")
 
@@ -253,8 +178,7 @@ def arc_deck(spec, arc, corner, netlist, slew_ns):
     for k in range(len(spec.loads_pf)):
         nodes = {pin: f"{pin.lower()}_{k}" for pin in spec.inputs + tuple(spec.outputs)}
         lines += switched_copy(spec, netlist, arc, k, nodes, True, full, high, arc.side)
-    end = START_NS + 2 * high + 2 * full
-    lines.append(f".tran {TSTEP_PS}p {end:.6g}n")
+    lines.append(tran(START_NS + 2 * high + 2 * full))
     lines += arc_measures(spec, arc, full, high)
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -357,8 +281,7 @@ def enable_deck(spec, enable, corner, netlist, slew_ns):
         else:
             ics.append(f"v({nodes[enable.output]})={'0' if edge == 'rise' else '{vdd}'}")
     lines.append(".ic " + " ".join(ics))
-    end = START_NS + full + 2 * SETTLE_NS
-    lines.append(f".tran {TSTEP_PS}p {end:.6g}n")
+    lines.append(tran(START_NS + full + 2 * SETTLE_NS))
     low, high_level = f"{{{SLEW_LOW}*vdd}}", f"{{{SLEW_HIGH}*vdd}}"
     for k in range(2 * len(loads)):
         edge = "rise" if k < len(loads) else "fall"
@@ -396,7 +319,7 @@ def disable_deck(spec, enable, corner, netlist, slew_ns):
             lines.append(instance(spec, netlist, f"cell_{name}", nodes, f"vdd_{k}"))
             lines.append(f"vz_{name} {nodes[enable.output]} 0 {{vdd/2}}")
         lines.append(f"bratio_{k} ratio_{k} 0 v=i(vz_{k})/i(vz_on_{k})")
-    lines.append(f".tran {TSTEP_PS}p {START_NS + full + SETTLE_NS:.6g}n")
+    lines.append(tran(START_NS + full + DISABLE_AFTER_NS, DISABLE_STEP_PS))
     for k in range(2):
         lines.append(f".meas tran d_{k} trig v({enable.related.lower()}_{k}) val={{vdd/2}} fall=1 "
                      f"targ v(ratio_{k}) val={DISABLE_LEFT} fall=1")
@@ -516,49 +439,67 @@ def point_stimulus(point, offset_ns):
     return rise_start, fall_start, wl_full, d, stored, close
 
 
-def enable_pulse_pwl(rise_start, fall_start, full):
-    """PWL text of the enable and its complement: straight edges of the given full time, whose
-    half-supply crossings are fall_start - rise_start apart. A pulse shorter than its edges is the
-    triangle where the two edges meet, short of the rail."""
+def enable_pulse(rise_start, fall_start, full):
+    """(time in ns, share of the supply) points of the enable: straight edges of the given full
+    time, whose half-supply crossings are fall_start - rise_start apart. A pulse shorter than its
+    edges is the triangle where the two edges meet, short of the rail."""
     if fall_start >= rise_start + full:
-        points = [(0, 0), (rise_start, 0), (rise_start + full, 1), (fall_start, 1), (fall_start + full, 0)]
-    else:
-        half_width = (fall_start - rise_start) / 2
-        peak = 0.5 + half_width / full
-        top = rise_start + full / 2 + half_width
-        points = [(0, 0), (rise_start, 0), (top, peak), (2 * top - rise_start, 0)]
-    text = " ".join(f"{t:.6g}n {{{v:.6g}*vdd}}" for t, v in points)
-    complement = " ".join(f"{t:.6g}n {{{1 - v:.6g}*vdd}}" for t, v in points)
-    return f"pwl({text})", f"pwl({complement})"
+        return [(0, 0), (rise_start, 0), (rise_start + full, 1), (fall_start, 1), (fall_start + full, 0)]
+    half_width = (fall_start - rise_start) / 2
+    peak = 0.5 + half_width / full
+    top = rise_start + full / 2 + half_width
+    return [(0, 0), (rise_start, 0), (top, peak), (2 * top - rise_start, 0)]
+
+
+def pwl_values(points, vdd):
+    """The values of a PWL source, time in s and level in V, from (ns, share of the supply)."""
+    return " ".join(f"{max(t, 0) * 1e-9:.6g} {v * vdd:.6g}" for t, v in points)
+
+
+def constraint_runs(spec, point, offset, vdd):
+    """{source or load: value} of one point, and the time at which QB is judged."""
+    rise_start, fall_start, wl_full, d, stored, close = point_stimulus(point, offset)
+    wl = enable_pulse(rise_start, fall_start, wl_full)
+    values = {"vwl": pwl_values(wl, vdd), "vwlb": pwl_values([(t, 1 - v) for t, v in wl], vdd),
+              "vd": pwl_values(d, vdd), "cload": f"{spec.loads_pf[point.load]}p"}
+    return values, close + wl_full / 2 + JUDGE_NS
 
 
 def constraint_deck(spec, corner, netlist, points, offsets):
-    """One copy of the cell for each point at its offset, QB at the point's load."""
+    """One copy of the cell, simulated once for each point at its offset in a control loop that
+    alters its sources and load between runs, so that each run steps through only its own edges.
+    The points of a width deck all write the same value, whose opposite is preset on the storage
+    node."""
     latch = spec.latch
+    kinds = {point.kind for point in points}
+    stored = {point_stimulus(point, offset)[4] for point, offset in zip(points, offsets)}
+    if "width" in kinds and (kinds != {"width"} or len(stored) != 1):
+        raise MeasureError(f"{spec.name}: a width deck must hold only width points that write one value")
     lines = header(corner, netlist, f"{spec.name} constraints")
-    ics, ends = [], []
-    for k, (point, offset) in enumerate(zip(points, offsets)):
-        nodes = {pin: f"{pin.lower()}_{k}" for pin in spec.inputs + tuple(spec.outputs)}
-        rise_start, fall_start, wl_full, d, stored, close = point_stimulus(point, offset)
-        wl, wl_b = enable_pulse_pwl(rise_start, fall_start, wl_full)
-        lines.append(f"vdd_{k} vdd_{k} 0 {{vdd}}")
-        lines.append(f"vwl_{k} {nodes[latch['enable']]} 0 {wl}")
-        lines.append(f"vwlb_{k} {nodes[spec.partners[latch['enable']]]} 0 {wl_b}")
-        lines.append(f"vd_{k} {nodes[latch['data']]} 0 pwl(" + " ".join(
-            f"{max(t, 0):.6g}n {level(v)}" for t, v in d) + ")")
-        lines.append(instance(spec, netlist, f"cell_{k}", nodes, f"vdd_{k}"))
-        lines.append(f"cload_{k} {nodes[latch['output']]} 0 {spec.loads_pf[point.load]}p")
-        # the opposite of what a width point writes is stored before WL opens
-        if point.kind == "width":
-            ics.append(f"v(xcell_{k}.{latch['node']})={level(1 - stored)}")
-        ends.append(close + wl_full / 2 + JUDGE_NS)
-    if ics:
-        lines.append(".ic " + " ".join(ics))
-    lines.append(f".tran {CONSTRAINT_STEP_PS}p {max(ends) + 0.1:.6g}n")
-    for k, end in enumerate(ends):
-        lines.append(f".meas tran qb_{k} find v({latch['output'].lower()}_{k}) at={end:.6g}n")
-    lines.append(".meas tran supply_v find v(vdd_0) at=0.1n")
-    lines.append(".end")
+    nodes = {pin: pin.lower() for pin in spec.inputs + tuple(spec.outputs)}
+    runs = [constraint_runs(spec, point, offset, corner.vdd) for point, offset in zip(points, offsets)]
+    first = runs[0][0]
+    lines += ["vdd vdd 0 {vdd}",
+              f"vwl {nodes[latch['enable']]} 0 pwl({first['vwl']})",
+              f"vwlb {nodes[spec.partners[latch['enable']]]} 0 pwl({first['vwlb']})",
+              f"vd {nodes[latch['data']]} 0 pwl({first['vd']})",
+              instance(spec, netlist, "cell", nodes, "vdd"),
+              f"cload {nodes[latch['output']]} 0 {first['cload']}"]
+    if "width" in kinds:
+        lines.append(f".ic v(xcell.{latch['node']})={level(1 - stored.pop())}")
+    output = nodes[latch["output"]]
+    lines += [".control", f"save v({output}) v(vdd)"]
+    for k, (values, judged) in enumerate(runs):
+        if k:
+            lines += [f"alter @{name}[pwl] = [ {value} ]" for name, value in values.items() if name != "cload"]
+            lines.append(f"alter cload {values['cload']}")
+        lines.append(tran(judged + 0.1).lstrip("."))
+        lines.append(f"meas tran qb_{k} find v({output}) at={judged:.6g}n")
+        if not k:
+            lines.append("meas tran supply_v find v(vdd) at=0.1n")
+        # each run is a plot of its own; drop it once measured
+        lines.append("destroy all")
+    lines += ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -612,30 +553,41 @@ def bisect(judge, points, steps=BISECTION_STEPS, window=window_ns):
     return high
 
 
-def constraints(spec, corner, netlist, folder, workers=None):
-    """{point: least passing offset in ns} of the latch."""
-    points = constraint_points()
+def constraints(latches, out, workers=None):
+    """{(corner name, cell): {point: least passing offset in ns}} of every latch, given as
+    (corner, spec, netlist) triples. Every latch and corner is bisected in the same rounds, so
+    that the rounds do not add up as cells and corners are added."""
+    latches = {(corner.name, spec.name): (corner, spec, netlist) for corner, spec, netlist in latches}
+    entries = [(corner, cell, point) for corner, cell in latches for point in constraint_points()]
     calls = iter(itertools.count())
 
     def judge(offsets):
-        n = next(calls)
-        # one deck for each kind, side by side
-        jobs = []
-        for kind in ("setup", "hold", "width"):
-            chosen = [k for k, p in enumerate(points) if p.kind == kind]
-            deck = constraint_deck(spec, corner, netlist, [points[k] for k in chosen], [offsets[k] for k in chosen])
-            jobs.append(((kind,), Path(folder) / f"step{n}" / kind, deck))
-        logs = run_all(jobs, workers)
-        verdicts = [None] * len(points)
-        for kind in ("setup", "hold", "width"):
-            chosen = [k for k, p in enumerate(points) if p.kind == kind]
-            values = read_log(logs[(kind,)], ["supply_v"] + [f"qb_{m}" for m in range(len(chosen))])
-            for k, verdict in zip(chosen, stored_right(values, [points[k] for k in chosen],
-                                                       [offsets[k] for k in chosen], corner.vdd)):
+        step = next(calls)
+        # one deck for each latch, corner, kind and data edge
+        groups = {}
+        for k, (corner_name, cell, point) in enumerate(entries):
+            groups.setdefault((corner_name, cell, f"{point.kind}-{point.data}"), []).append(k)
+        jobs = {}
+        for key, chosen in groups.items():
+            corner, spec, netlist = latches[key[:2]]
+            deck = constraint_deck(spec, corner, netlist, [entries[k][2] for k in chosen], [offsets[k] for k in chosen])
+            folder = Path(out) / key[0] / key[1] / "constraints" / f"step{step}" / key[2]
+            jobs[key] = (chosen, folder, deck)
+        logs = run_all([(key, folder, deck) for key, (_, folder, deck) in jobs.items()], workers)
+        verdicts = [None] * len(entries)
+        for key, (chosen, _, _) in jobs.items():
+            values = read_log(logs[key], ["supply_v"] + [f"qb_{m}" for m in range(len(chosen))])
+            points = [entries[k][2] for k in chosen]
+            vdd = latches[key[:2]][0].vdd
+            for k, verdict in zip(chosen, stored_right(values, points, [offsets[k] for k in chosen], vdd)):
                 verdicts[k] = verdict
         return verdicts
 
-    return dict(zip(points, bisect(judge, points)))
+    found = bisect(judge, entries, window=lambda entry: window_ns(entry[2]))
+    results = {}
+    for (corner, cell, point), offset in zip(entries, found):
+        results.setdefault((corner, cell), {})[point] = offset
+    return results
 
 
 # pin capacitance and leakage
@@ -652,8 +604,7 @@ def capacitance_deck(spec, corner, netlist, pin, side):
     for other, value in side:
         lines.append(f"vside_{other.lower()} {nodes[other]} 0 {level(value)}")
     lines.append(instance(spec, netlist, "cell", nodes, "vdd"))
-    end = START_NS + 2 * SETTLE_NS + CAP_RAMP_NS
-    lines.append(f".tran {TSTEP_PS}p {end:.6g}n")
+    lines.append(tran(START_NS + 2 * SETTLE_NS + CAP_RAMP_NS))
     half = SETTLE_NS / 2
     lines.append(f".meas tran q_rise integ i(vin) from={START_NS - 0.1:.6g}n to={START_NS + half:.6g}n")
     lines.append(f".meas tran q_fall integ i(vin) from={START_NS + SETTLE_NS - 0.1:.6g}n "
@@ -797,11 +748,10 @@ def characterise(specs, corners, netlists, out, workers=None):
                 cell["capacitance"][pin] = capacitance_pf(log("cap", pin, 0), corner.vdd)
             cell["leakage"] = leakage_pw(spec, log("leakage"), corner.vdd)
             results.setdefault(corner.name, {})[spec.name] = cell
-    for corner in corners:
-        for spec in specs:
-            if spec.latch:
-                results[corner.name][spec.name]["constraints"] = constraints(
-                    spec, corner, netlists[spec.name], Path(out) / corner.name / spec.name / "constraints", workers)
+    latches = [(corner, spec, netlists[spec.name]) for corner in corners for spec in specs if spec.latch]
+    if latches:
+        for (corner, cell), found in constraints(latches, out, workers).items():
+            results[corner][cell]["constraints"] = found
     return results
 
 
@@ -1021,17 +971,18 @@ def write_libraries(results, specs, out_dir="lib"):
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(prog="plexbit characterise")
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--cells-dir", default="cells", help="folder of the plans")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--runs", default="build/char")
     parser.add_argument("--out", default="lib")
     parser.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
-    unknown = [name for name in args.cells if name not in CELLS]
-    if unknown:
-        raise SystemExit(f"characterise: no cell {', '.join(unknown)}")
-    specs = [CELLS[name] for name in args.cells]
+    try:
+        specs = [cellspec.load(name, args.cells_dir) for name in args.cells]
+    except cellspec.SpecError as error:
+        raise SystemExit(f"characterise: {error}")
     netlists = {spec.name: Path(args.netlists) / f"{spec.name}.spice" for spec in specs}
     for path in netlists.values():
         if not path.is_file():

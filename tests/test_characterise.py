@@ -11,14 +11,15 @@ import pytest
 from liberty.parser import parse_liberty
 
 from kitdeck import run_kit_deck
-from plexbit import characterise
-from plexbit.characterise import CELLS, CORNERS, SLEWS_NS, CellSpec, ramp_ns
+from plexbit import cellspec, characterise
+from plexbit.cellspec import CellSpec
+from plexbit.characterise import CORNERS, SLEWS_NS, ramp_ns
 from plexbit.log import MeasureError, read_log
 
 REPO = Path(__file__).resolve().parent.parent
 EXTRACTED = REPO / "build" / "extracted"
 TT = CORNERS["tt"]
-WLD, RDRV, BIT = CELLS["px_wld_2"], CELLS["px_rdrv_1"], CELLS["px_bit_1"]
+WLD, RDRV, BIT = (cellspec.load(name, REPO / "cells") for name in ("px_wld_2", "px_rdrv_1", "px_bit_1"))
 
 # The kit's PSP model parameters for sg13_lv_nmos and sg13_lv_pmos: library SG13G2_dev, PSP
 # 103.6, model parameters, section "Low Voltage (lv) MOS Transistors", at tt and pre_layout=0 as
@@ -799,14 +800,132 @@ def test_qb_for_stored_zero(qb, right):
     assert characterise.stored_right({"qb_0": qb}, [point], [0.5], TT.vdd) == [right]
 
 
+def direct_deck(point, offsets):
+    """A plain transient of one copy of the bit for each offset, side by side on a fixed 1 ps
+    step, with no control loop: the second simulation of the constraint decks."""
+    lines = characterise.header(TT, netlist("px_bit_1"), "px_bit_1 setup, direct")[:-1]
+    ends = []
+    for k, offset in enumerate(offsets):
+        rise_start, fall_start, wl_full, d, _, close = characterise.point_stimulus(point, offset)
+        wl = characterise.enable_pulse(rise_start, fall_start, wl_full)
+        lines += [f"vdd_{k} vdd_{k} 0 {TT.vdd}",
+                  f"vwl_{k} wl_{k} 0 pwl({characterise.pwl_values(wl, TT.vdd)})",
+                  f"vwlb_{k} wl_b_{k} 0 pwl({characterise.pwl_values([(t, 1 - v) for t, v in wl], TT.vdd)})",
+                  f"vd_{k} d_{k} 0 pwl({characterise.pwl_values(d, TT.vdd)})",
+                  characterise.instance(BIT, netlist("px_bit_1"), f"cell_{k}",
+                                        {"D": f"d_{k}", "WL": f"wl_{k}", "WL_B": f"wl_b_{k}", "QB": f"qb_{k}"},
+                                        f"vdd_{k}"),
+                  f"cload_{k} qb_{k} 0 {BIT.loads_pf[point.load]}p"]
+        ends.append(close + wl_full / 2 + characterise.JUDGE_NS)
+    lines.append(f".tran 1p {max(ends) + 0.1:.6g}n")
+    lines += [f".meas tran qb_{k} find v(qb_{k}) at={end:.6g}n" for k, end in enumerate(ends)]
+    lines += [".meas tran supply_v find v(vdd_0) at=0.1n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 @pytest.mark.parametrize("data", ["rise", "fall"])
 def test_setup_against_a_direct_transient(tmp_path, monkeypatch, data):
-    # the committed setup at the fastest slews, tried 3 ps later and 3 ps earlier
+    # the committed setup at the fastest slews, tried 3 ps later and 3 ps earlier in a plain
+    # transient of two copies; the bisection's step there is 2.5 ps
     monkeypatch.chdir(REPO)
     setup = committed_setup_ns(data, 0, 0)
     point = characterise.Point("setup", data, 0, 0)
     offsets = [setup + 0.003, setup - 0.003]
-    deck = characterise.constraint_deck(BIT, TT, netlist("px_bit_1"), [point, point], offsets)
-    text = characterise.run_ngspice(tmp_path / "setup", deck)
+    text = characterise.run_ngspice(tmp_path / "setup", direct_deck(point, offsets))
     values = characterise.read_log(text, ["supply_v", "qb_0", "qb_1"])
     assert characterise.stored_right(values, [point, point], offsets, TT.vdd) == [True, False]
+
+
+def test_control_loop_runs_each_point_as_a_plain_transient_does(tmp_path, monkeypatch):
+    # one setup point on either side of its answer and one hold point: the loop alters every
+    # source and the load between runs, so a value left over from the run before would show
+    monkeypatch.chdir(REPO)
+    setup = committed_setup_ns("rise", 0, 0)
+    points = [characterise.Point("setup", "rise", 0, 0), characterise.Point("setup", "rise", 0, 0),
+              characterise.Point("hold", "rise", 2, 1, 0)]
+    offsets = [setup + 0.003, setup - 0.003, 0.0]
+    loop = characterise.constraint_deck(BIT, TT, netlist("px_bit_1"), points, offsets)
+    assert loop.count("\ntran ") == 3 and "alter cload 0.001p" in loop
+    found = characterise.read_log(characterise.run_ngspice(tmp_path / "loop", loop), ["qb_0", "qb_1", "qb_2"])
+    for k, (point, offset) in enumerate(zip(points, offsets)):
+        text = characterise.run_ngspice(tmp_path / f"direct{k}", direct_deck(point, [offset]))
+        assert found[f"qb_{k}"] == pytest.approx(characterise.read_log(text, ["qb_0"])["qb_0"], abs=0.01 * TT.vdd)
+
+
+@pytest.mark.parametrize("points", [
+    [characterise.Point("width", "rise", 0, 0), characterise.Point("setup", "rise", 0, 0)],
+    [characterise.Point("width", "rise", 0, 0), characterise.Point("width", "fall", 0, 1)],
+])
+def test_width_deck_with_two_presets_raises(points):
+    with pytest.raises(MeasureError, match="width deck"):
+        characterise.constraint_deck(BIT, TT, "unused.spice", points, [0.2, 0.2])
+
+
+# bisection of every latch and corner in the same rounds
+
+def fake_latch_runs(monkeypatch, thresholds):
+    """constraint_deck and run_all replaced by a latch that stores its value at offsets at or
+    above thresholds[(corner, cell)]; returns the list of rounds, each a list of job folders."""
+    decks, rounds = {}, []
+
+    def deck(spec, corner, netlist, points, offsets):
+        decks[str(len(decks))] = (corner, spec.name, points, offsets)
+        return str(len(decks) - 1)
+
+    def run_all(jobs, workers=None):
+        rounds.append([folder for _, folder, _ in jobs])
+        logs = {}
+        for key, _, text in jobs:
+            corner, cell, points, offsets = decks[text]
+            values = {"supply_v": corner.vdd}
+            for k, (point, offset) in enumerate(zip(points, offsets)):
+                stored = characterise.point_stimulus(point, offset)[4]
+                passed = offset >= thresholds[(corner.name, cell)]
+                values[f"qb_{k}"] = (0.0 if stored else corner.vdd) if passed else (corner.vdd if stored else 0.0)
+            logs[key] = "".join(f"{name} = {value}\n" for name, value in values.items())
+        return logs
+
+    monkeypatch.setattr(characterise, "constraint_deck", deck)
+    monkeypatch.setattr(characterise, "run_all", run_all)
+    return rounds
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_every_latch_and_corner_is_bisected_in_the_same_rounds(tmp_path, monkeypatch, order):
+    other = CellSpec("px_bit_2", BIT.inputs, BIT.outputs, BIT.arcs, BIT.loads_pf, BIT.partners,
+                     enables=BIT.enables, latch=BIT.latch)
+    thresholds = {("tt", "px_bit_1"): 0.05, ("ss", "px_bit_1"): 0.11, ("tt", "px_bit_2"): 0.08,
+                  ("ss", "px_bit_2"): 0.02}
+    rounds = fake_latch_runs(monkeypatch, thresholds)
+    latches = [(CORNERS[corner], spec, "unused.spice") for corner in order for spec in (BIT, other)]
+    found = characterise.constraints(latches, tmp_path)
+
+    assert len(rounds) == characterise.BISECTION_STEPS + 2
+    # a deck for each latch, corner, kind and data edge in every round
+    assert all(len(folders) == 4 * 6 for folders in rounds)
+    assert sorted(found) == sorted(thresholds)
+    for key, threshold in thresholds.items():
+        for point, offset in found[key].items():
+            low, high = characterise.window_ns(point)
+            assert threshold <= offset <= threshold + (high - low) / 2 ** characterise.BISECTION_STEPS, (key, point)
+
+
+# time steps
+
+def test_step_control_reproduces_a_fixed_1_ps_step(tmp_path, monkeypatch):
+    # The slowest slew at ss is where the adaptive step is coarsest between edges and the fall
+    # energy, a small difference of two charges, is most sensitive to it: 20 ps at most gave
+    # 0.33 % there against a fixed 1 ps, and 50 ps at most gave 1.3 %.
+    monkeypatch.chdir(REPO)
+    ss = CORNERS["ss"]
+    i = len(SLEWS_NS) - 1
+    arc = BIT.arcs[0]
+    deck = characterise.arc_deck(BIT, arc, ss, netlist("px_bit_1"), SLEWS_NS[i])
+    fixed = re.sub(r"(?m)^\.tran .*$", lambda m: ".tran 1p " + m[0].split()[2], deck)
+    fixed = fixed.replace(characterise.TRAN_OPTIONS + "\n", "")
+    assert fixed != deck and ".options" not in fixed
+    monkeypatch.setattr(characterise, "SLEWS_NS", (SLEWS_NS[i],))
+    adaptive = characterise.arc_tables(BIT, arc, ss, [characterise.run_ngspice(tmp_path / "adaptive", deck)])
+    reference = characterise.arc_tables(BIT, arc, ss, [characterise.run_ngspice(tmp_path / "fixed", fixed)])
+    for key, table in reference.items():
+        assert adaptive[key] == pytest.approx(table, rel=0.01), key

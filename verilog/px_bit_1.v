@@ -20,8 +20,8 @@ module px_bit_1 (D, WL, WL_B, QB);
       QB = !D;
 
   specify
-    (D => QB) = (0.17069, 0.183216);
-    (posedge WL => (QB : D)) = (0.16267, 0.198768);
+    (D => QB) = (0.170668, 0.183161);
+    (posedge WL => (QB : D)) = (0.162648, 0.198758);
     $setuphold(negedge WL, posedge D, 0.292855, -0.259492);
     $setuphold(negedge WL, negedge D, 0.281734, -0.259492);
     $width(posedge WL, 0.242367);

@@ -16,9 +16,9 @@ module px_rdrv_1 (A, RE, RE_B, Z);
   notif1 (Z, A, RE);
 
   specify
-    (A => Z) = (0.209359, 0.208832);
-    (posedge RE => (Z : RE)) = (0.207479, 0.201506);
-    (negedge RE => (Z : RE)) = (0.070935, 0.086436);
+    (A => Z) = (0.209349, 0.208815);
+    (posedge RE => (Z : RE)) = (0.207466, 0.201495);
+    (negedge RE => (Z : RE)) = (0.070921, 0.086429);
   endspecify
 endmodule
 `endcelldefine

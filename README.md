@@ -8,7 +8,7 @@ a table of the kit's rule values. No PCell and no kit cell is used.
 
 | path | content |
 | --- | --- |
-| `cells/NAME.spice`, `cells/NAME.py` | schematic (by hand) and plan of each cell |
+| `cells/NAME.spice`, `cells/NAME.py` | schematic (by hand) and plan of each cell; the plan also gives the cell's pins, functions and arcs for the characteriser (`LIBERTY`) |
 | `study/NAME.spice`, `study/NAME.py` | the six candidate latches of the storage study |
 | `rules/sg13g2.toml` | every rule value the drawing code uses, by the kit's rule name |
 | `plexbit/` | frame, generator, routes, LEF writer, rule loader, and the measuring code of the benches and the study |
@@ -31,6 +31,8 @@ a table of the kit's rule values. No PCell and no kit cell is used.
     make pictures   # PNG of every cell and of the routed block under build/pictures
     make views      # copies the built LEF and Liberty into lef/ and lib/, and writes verilog/
     make study-results  # rewrites doc/study_results.rst from the last study sign-off run
+    make bench-characterise  # characterises the library on the cores it is given and prints
+                             # the time, by cell and arc family (taskset -c 0,1 for two cores)
 
 The build needs the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Python 3.11,
 ngspice, and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`. On first use `make` creates `build/venv` and installs the project into it with its
