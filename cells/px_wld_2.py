@@ -10,7 +10,7 @@ DIRECTIONS = {"A": "INPUT", "WL": "OUTPUT", "WL_B": "OUTPUT"}
 LIBERTY = CellSpec(
     outputs={"WL": "A", "WL_B": "!A"},
     arcs=(Arc("A", "WL", "positive_unate"), Arc("A", "WL_B", "negative_unate")),
-    loads_pf=(0.001, 0.004, 0.008, 0.016, 0.032))
+    loads_ff=(1, 4, 8, 16, 32))
 
 
 def draw(cell):

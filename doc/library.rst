@@ -614,8 +614,8 @@ The characteriser names no cell. Each plan file gives its cell's logic as ``LIBE
      - each output pin and its Liberty function
    * - arcs
      - related pin, output, timing sense, and the levels of the other inputs while it is taken
-   * - loads_pf
-     - the five loads of the delay, slew and energy tables
+   * - loads_ff
+     - the five loads of the delay, slew and energy tables, in fF
    * - partners
      - legal complementary pairs, which switch together (RE and RE_B, WL and WL_B)
    * - three_state, off

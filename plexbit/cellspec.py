@@ -40,12 +40,16 @@ class CellSpec:
     inputs: tuple = ()
     outputs: dict = field(default_factory=dict)     # pin: Liberty function
     arcs: tuple = ()
-    loads_pf: tuple = ()
+    loads_ff: tuple = ()                            # output loads of the tables
     partners: dict = field(default_factory=dict)    # legal pairs: pin: its complement
     three_state: dict = field(default_factory=dict)  # output: Liberty three_state
     enables: tuple = ()
     off: dict = field(default_factory=dict)         # three-state output: inputs that turn it off
     latch: dict = field(default_factory=dict)       # enable, data, node (stored = !output), output
+
+    @property
+    def loads_pf(self):
+        return tuple(load / 1000 for load in self.loads_ff)
 
     def legal(self, state):
         return all(state[pin] != state[other] for pin, other in self.partners.items())
@@ -106,5 +110,5 @@ def check(spec, path):
         named |= {spec.latch[key] for key in ("enable", "data", "output")}
     if unknown := named - pins:
         raise SpecError(f"{path}: LIBERTY names {', '.join(sorted(unknown))}, which the cell does not have")
-    if not spec.arcs or not spec.loads_pf:
+    if not spec.arcs or not spec.loads_ff:
         raise SpecError(f"{path}: LIBERTY has no arc or no load")

@@ -16,7 +16,7 @@ DIRECTIONS = {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}
 LIBERTY = CellSpec(
     outputs={"Y": "!(A&B)"},
     arcs=(Arc("A", "Y", "negative_unate", (("B", 1),)), Arc("B", "Y", "negative_unate", (("A", 1),))),
-    loads_pf=(0.001, 0.002))
+    loads_ff=(1, 2))
 '''
 
 

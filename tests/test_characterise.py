@@ -892,7 +892,7 @@ def fake_latch_runs(monkeypatch, thresholds):
 
 @pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
 def test_every_latch_and_corner_is_bisected_in_the_same_rounds(tmp_path, monkeypatch, order):
-    other = CellSpec("px_bit_2", BIT.inputs, BIT.outputs, BIT.arcs, BIT.loads_pf, BIT.partners,
+    other = CellSpec("px_bit_2", BIT.inputs, BIT.outputs, BIT.arcs, BIT.loads_ff, BIT.partners,
                      enables=BIT.enables, latch=BIT.latch)
     thresholds = {("tt", "px_bit_1"): 0.05, ("ss", "px_bit_1"): 0.11, ("tt", "px_bit_2"): 0.08,
                   ("ss", "px_bit_2"): 0.02}
