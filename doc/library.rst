@@ -697,9 +697,9 @@ Run time
 given and prints the table below from the ``run.time`` line of every ngspice process (its run
 time, ngspice's analysis time, the simulated time and the timepoints). Time outside the analysis
 is the start-up, model loading and parsing. Both runs were made with ``taskset -c 0,1 make
-bench-characterise`` on 2026-12-20, before at commit dd589ef (1 ps steps, 36 copies a
-constraint deck, the corners' bisections one after the other) and after at the commit that
-added this section.
+bench-characterise`` on 2026-12-20 with nothing else running, before at commit dd589ef (1 ps
+steps, 36 copies a constraint deck, the corners' bisections one after the other) and after at
+commit 43aad05.
 
 .. list-table:: Characterisation on two cores, tt and ss together
    :header-rows: 1
@@ -718,84 +718,84 @@ added this section.
      - 233,024
      - 20,779
      - 157.4
-     - 21.6
+     - 21.9
    * - px_wld_2
      - capacitance, leakage
      - 4 / 4
      - 17,358
      - 1,608
      - 2.7
-     - 1.3
+     - 1.4
    * - px_rdrv_1
      - A to Z
      - 10 / 10
      - 116,512
      - 8,933
      - 56.0
-     - 7.8
+     - 7.4
    * - px_rdrv_1
      - RE enable
      - 10 / 10
      - 92,968
      - 6,302
      - 90.6
-     - 10.2
+     - 10.3
    * - px_rdrv_1
      - RE disable
      - 10 / 10
      - 52,968
      - 18,100
      - 24.8
-     - 9.3
+     - 10.0
    * - px_rdrv_1
      - capacitance, leakage
      - 16 / 16
      - 120,798
      - 8,457
      - 17.0
-     - 4.6
+     - 4.8
    * - px_bit_1
      - D to QB
      - 10 / 10
      - 116,512
      - 8,887
      - 112.3
-     - 12.0
+     - 11.4
    * - px_bit_1
      - WL to QB (latch opening)
      - 10 / 10
      - 92,968
      - 7,728
      - 158.6
-     - 17.8
+     - 16.8
    * - px_bit_1
      - capacitance, leakage
      - 14 / 14
      - 103,558
      - 7,240
      - 22.5
-     - 3.6
+     - 5.0
    * - px_bit_1
      - setup, hold, pulse width
      - 60 / 120
      - 88,075 (36 copies a deck)
      - 568,952 (one copy a transient)
      - 547.2
-     - 162.3
+     - 162.6
    * - all
      -
      - 164 / 224
      - 1,034,741
      - 656,986
      - 1189.2
-     - 250.5
+     - 251.5
 
 The whole characterisation took 11 min 11 s before and 2 min 9 s after, on two cores. Time
 outside the analysis was 75.6 s of the 1189 s before (45.5 s of it in the constraint decks)
-and 59.8 s of 250.5 s after, so model loading was never what bounded it: the 1 ps steps and the
-constraint decks' shared time axis were. Processes and their time grow linearly with cells and
-corners, and the bisection adds no rounds for either. The same run on six cores gave the same
-Liberty files byte for byte.
+and 58.1 s of 251.5 s after, so model loading was never what bounded it: the 1 ps steps and the
+constraint decks' shared time axis were. Processes and their time are per cell and corner, so
+they grow linearly with both, and the bisection adds no rounds for either. ``make lib`` on six
+cores gave the same Liberty files byte for byte, and the timepoints of a run repeat exactly.
 
 The Liberty of the faster characteriser was compared once, entry by entry, with the one that the
 1 ps characteriser had committed. All but the entries below agree within 0.52 %.
