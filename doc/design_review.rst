@@ -258,6 +258,21 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
        removes every buffer that is not dont_touch, so ``place.tcl`` marks the data-line buffers,
        and the instance check finds them in the routed block. The 1-word and 16-word flows are
        pending as ``scope:array:rf8x8_routed``.
+   * - D25
+     - At the measured rates the plan overran CI's 60 minutes on two cores: three cells with no
+       array took 33 minutes, three array flows would add about 33 and a sizing check on
+       px_bit_1 about 20. Characterisation alone took 12 min 51 s of a 31 min 54 s CI run.
+     - high
+     - Characterisation within 5 minutes on two cores. CI routes the px array and the same kit
+       array, and the smallest kit array only in ``make array-utilisation``. The sizing check
+       runs on px_rdrv_1. Every part that adds CI time measures it on two cores when it lands.
+     - ``make bench-characterise`` took 2 min 9 s on two cores against 11 min 11 s before (library
+       document, Run time). A clean clone at commit fc0ab97 with an empty HOME passed ``.ci/run``
+       held to two cores in 19 min 50 s on 2026-12-20: setup 48 s, drawing and extraction 15 s,
+       characterisation 2 min 12 s, array flow 2 min 14 s, pytest 2 min 42 s, pin access 4 s,
+       ``signoff run`` of the library 3 min 54 s and of the study 7 min 40 s. The kit arrays,
+       the utilisation search and the sizing check are not built yet and are pending as
+       ``scope:array:kit_reference``, ``scope:array:rf8x8_routed`` and ``scope:loop:sizing``.
    * - D27
      - signoff's routed check needs a block that uses every row cell as drawn, while the area rows
        need the pure register file. Once px_bitr_1 replaces px_bit_1 and px_rdrv_1 in the array,
