@@ -842,7 +842,8 @@ fastest slews is tried in a plain transient of two copies on a fixed 1 ps step, 
 where the bit must store the new value, and 3 ps earlier, where it must not. Three points of the
 control loop give the QB of a plain transient of each point alone within a tenth of the supply,
 and a fake latch with four different thresholds, two cells at two corners in both orders, is
-bisected to each of them in ten shared rounds. The disable time is checked on a stand-in driver
+bisected to each of them in ten shared rounds. ngspice goes on after an alter that it cannot
+carry out, so a loop with a wrong source name must fail on its error line. The disable time is checked on a stand-in driver
 of two ideal current sources, whose currents fall to a hundredth at times we know by hand. The
 readers are tested with broken logs, and the bisection with answers just outside its window.
 

@@ -46,18 +46,16 @@ def summary(runs):
 
 
 def table(totals):
-    """The summary as a reStructuredText list table."""
+    """The summary as a reStructuredText list table, with a row of the sums."""
+    names = ("runs", "simulated_ns", "timepoints", "wall_s", "loading_s")
+    rows = sorted(totals.items()) + [(("all", ""), {name: sum(row[name] for row in totals.values()) for name in names})]
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Cell", "     - Family", "     - Runs", "     - Simulated (ns)", "     - Timepoints",
              "     - Run time (s)", "     - Outside the analysis (s)"]
-    for (cell, name), row in sorted(totals.items()):
-        lines += [f"   * - {cell}", f"     - {name}", f"     - {row['runs']:.0f}", f"     - {row['simulated_ns']:.0f}",
-                  f"     - {row['timepoints']:.0f}", f"     - {row['wall_s']:.1f}", f"     - {row['loading_s']:.1f}"]
-    everything = {name: sum(row[name] for row in totals.values())
-                  for name in ("runs", "simulated_ns", "timepoints", "wall_s", "loading_s")}
-    lines += ["   * - all", "     -", f"     - {everything['runs']:.0f}", f"     - {everything['simulated_ns']:.0f}",
-              f"     - {everything['timepoints']:.0f}", f"     - {everything['wall_s']:.1f}",
-              f"     - {everything['loading_s']:.1f}"]
+    for (cell, name), row in rows:
+        lines += [f"   * - {cell}", f"     - {name}".rstrip(), f"     - {row['runs']:.0f}",
+                  f"     - {row['simulated_ns']:.0f}", f"     - {row['timepoints']:.0f}", f"     - {row['wall_s']:.1f}",
+                  f"     - {row['loading_s']:.1f}"]
     return "\n".join(lines) + "\n"
 
 

@@ -852,6 +852,19 @@ def test_control_loop_runs_each_point_as_a_plain_transient_does(tmp_path, monkey
         assert found[f"qb_{k}"] == pytest.approx(characterise.read_log(text, ["qb_0"])["qb_0"], abs=0.01 * TT.vdd)
 
 
+def test_control_loop_with_a_failed_alter_raises(tmp_path, monkeypatch):
+    # ngspice goes on after an alter it cannot carry out, and the next run would simulate the
+    # point before it; its error line must stop the reading
+    monkeypatch.chdir(REPO)
+    points = [characterise.Point("setup", "rise", 0, 0)] * 2
+    deck = characterise.constraint_deck(BIT, TT, netlist("px_bit_1"), points, [0.1, 0.2])
+    broken = deck.replace("alter @vd[pwl]", "alter @vdata[pwl]")
+    assert broken != deck
+    text = characterise.run_ngspice(tmp_path / "broken", broken)
+    with pytest.raises(MeasureError, match="no such device"):
+        characterise.read_log(text, ["supply_v", "qb_0", "qb_1"])
+
+
 @pytest.mark.parametrize("points", [
     [characterise.Point("width", "rise", 0, 0), characterise.Point("setup", "rise", 0, 0)],
     [characterise.Point("width", "rise", 0, 0), characterise.Point("width", "fall", 0, 1)],
