@@ -139,3 +139,91 @@ def test_placement_aligns_columns(frame):
         assert orientation == ("MX" if int(word) % 2 else "R0")
     assert all(len(xs) == 1 for xs in columns.values())
     assert "set_dont_touch [get_cells {wd0_buf0 wd1_buf0}]" in script
+
+
+# kit references
+
+GATES_LOW = {"sg13g2_nand2_1": lambda x: not all(x), "sg13g2_nand3_1": lambda x: not all(x)}
+
+
+@pytest.mark.parametrize("words", [2, 4, 8, 16])
+def test_kit_read_enable_low_for_one_word(words):
+    abits = array.address_bits(words)
+    _, rest = array.instances(words, 2, "kit")
+    for address in range(words):
+        ports = {f"RADDR[{k}]": address >> k & 1 for k in range(abits)}
+        ports.update({f"WADDR[{k}]": 0 for k in range(abits)}, WE=0)
+        level = dict(ports)
+        gates = [i for i in rest if i.cell in GATES or i.cell in GATES_LOW]
+        for _ in gates:
+            for gate in gates:
+                pins = dict(gate.pins)
+                output = pins.pop("Y", None) or pins.pop("X")
+                if all(net in level for net in pins.values()):
+                    level[output] = bool({**GATES, **GATES_LOW}[gate.cell]([level[n] for n in pins.values()]))
+        assert [w for w in range(words) if not level[f"w{w}_rsel_b"]] == [address]
+
+
+@pytest.mark.parametrize("kind, cells", [
+    ("kit", {"sg13g2_dlhrq_1": 64, "sg13g2_einvn_2": 64, "sg13g2_inv_1": 7 + 8, "sg13g2_nand3_1": 8}),
+    ("kit_tristate", {"sg13g2_dlhrq_1": 64, "sg13g2_ebufn_2": 64, "sg13g2_buf_1": 8}),
+    ("kit_andor", {"sg13g2_dlhrq_1": 64, "sg13g2_a22oi_1": 32, "sg13g2_nand4_1": 8, "sg13g2_nor3_1": 8}),
+    ("kit_mux", {"sg13g2_dlhrq_1": 64, "sg13g2_mux4_1": 16, "sg13g2_mux2_1": 8, "sg13g2_inv_1": 4}),
+])
+def test_kit_reference_cells(kind, cells):
+    stack, rest = array.instances(8, 8, kind)
+    every = array.every(stack, rest)
+    for cell, count in cells.items():
+        assert sum(i.cell == cell for i in every) == count, cell
+    assert not any(i.cell.startswith("px_") for i in every)
+    assert sum(i.cell == "sg13g2_tiehi" for i in every) == 1
+    assert sum(i.cell == "sg13g2_lgcp_1" for i in every) == 8
+    gates = {net for i in every if i.cell == "sg13g2_dlhrq_1" for pin, net in i.pins if pin == "GATE"}
+    assert gates == {f"w{w}_gclk" for w in range(8)}
+
+
+def test_kit_latch_reset_on_one_tie():
+    stack, rest = array.instances(8, 8, "kit")
+    resets = [dict(i.pins)["RESET_B"] for i in array.every(stack, rest) if "RESET_B" in dict(i.pins)]
+    assert len(resets) == 72 and set(resets) == {"tie_hi"}
+
+
+@pytest.mark.parametrize("kind, words", [("kit", 1), ("kit_andor", 1), ("kit_andor", 16), ("kit_mux", 16), ("nokind", 8)])
+def test_kit_forms_refused_where_not_built(kind, words):
+    with pytest.raises(array.ArrayError):
+        array.instances(words, 8, kind)
+
+
+def test_design_names():
+    assert [array.design_name(8, 8, kind) for kind in array.KINDS] == \
+        ["px_rf8x8", "kit_rf8x8", "kitao_rf8x8", "kitmux_rf8x8", "kittri_rf8x8"]
+
+
+def test_kit_word_in_two_rows(frame):
+    plan = array.floorplan(8, 8, utilisation=0.8, kind="kit")
+    script = array.placement(8, 8, plan, kind="kit")
+    places = re.findall(r"place_inst -name (w(\d)_(bit|rd)(\d)) -location \{([\d.]+) ([\d.]+)\} -orientation (\w+)", script)
+    assert len(places) == 128
+    columns = {}
+    for name, word, what, bit, x, y, orientation in places:
+        row = 2 * int(word) + int(bit) // 4
+        assert dbu(float(y)) == dbu(plan.core[1]) + row * frame.row
+        assert orientation == ("MX" if row % 2 else "R0")
+        columns.setdefault((what, bit), set()).add(x)
+    assert all(len(xs) == 1 for xs in columns.values())
+    # latch and driver abut, four bits a row
+    assert float(dict((n, x) for n, *_, x, _y, _o in places)["w0_rd0"]) - plan.core[0] == pytest.approx(7.2)
+    assert array.stack_width(8, 8, kind="kit") == pytest.approx(4 * (7.2 + 4.32))
+
+
+def test_global_placement_places_nothing():
+    plan = array.floorplan(8, 8, utilisation=0.8, kind="kit")
+    script = array.placement(8, 8, plan, kind="kit", placed="global")
+    assert "place_inst" not in script and "set_dont_touch [get_cells {wd0_buf0" in script
+    with pytest.raises(array.ArrayError, match="unknown placement"):
+        array.placement(8, 8, plan, kind="kit", placed="random")
+
+
+def test_px_netlist_unchanged_by_kinds():
+    assert array.verilog(8, 8) == array.verilog(8, 8, "px")
+    assert array.cell_area(8, 8) == pytest.approx(3035.5, abs=0.1)
