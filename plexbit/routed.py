@@ -37,6 +37,21 @@ SUMMARY = "summary.json"
 
 WORDLINE_DRIVER = "px_wld_2"
 PAIRS = {"px_bit_1": ("WL", "WL_B"), "px_rdrv_1": ("RE", "RE_B")}
+
+# word-select pins that no flow step may buffer: the pairs above, and the kit references' latch
+# gates, three-state enables and AND-OR selects
+WORDLINE_PINS = dict(PAIRS, **{"sg13g2_dlhrq_1": ("GATE",), "sg13g2_einvn_2": ("TE_B",),
+                               "sg13g2_ebufn_2": ("TE_B",), "sg13g2_a22oi_1": ("A1", "B1")})
+# outputs of the cells that plexbit.array instantiates
+OUTPUT_PINS = {"px_wld_2": ("WL", "WL_B"), "px_bit_1": ("QB",), "px_rdrv_1": ("Z",)}
+KIT_OUTPUT_PINS = ("Y", "X", "Z", "Q", "GCLK", "L_HI")
+
+
+def is_output(cell, pin):
+    return pin in OUTPUT_PINS.get(cell, () if cell.startswith("px_") else KIT_OUTPUT_PINS)
+
+# drivers whose every output load is judged against its max_capacitance
+WORD_DRIVERS = ("px_wld_2", "sg13g2_lgcp_1")
 SUPPLIES = {"POWER": "VDD", "GROUND": "VSS"}
 DRIVING = ("OUTPUT", "INOUT")
 
@@ -211,7 +226,7 @@ def read_spef(text):
 # OpenROAD dump
 
 DUMP_TCL = r"""
-# instances, terminals, nets and ports, then STA's view of every px_wld_2 output
+# instances, terminals, nets and ports, then STA's view of every word driver's output
 proc json {text} {
   return "\"[string map [list "\\" "\\\\" "\"" "\\\"" "\n" "\\n" "\t" "\\t"] $text]\""
 }
@@ -251,7 +266,7 @@ puts $out "\"ports\": \[\n[join $rows ",\n"]\n\],"
 set scene [sta::cmd_scene]
 set rows {}
 foreach inst [$block getInsts] {
-  if {[[$inst getMaster] getName] ne "{driver}"} continue
+  if {[lsearch -exact {{drivers}} [[$inst getMaster] getName]] < 0} continue
   foreach iterm [$inst getITerms] {
     set mterm [$iterm getMTerm]
     if {[$mterm getSigType] in {POWER GROUND} || [$mterm getIoType] ne "OUTPUT"} continue
@@ -282,7 +297,7 @@ def dump_script(odb, libs, spef):
              f"read_db {{{odb}}}"]
     lines += [f"read_liberty {{{lib}}}" for lib in libs]
     lines.append(f"read_spef {{{spef}}}")
-    return "\n".join(lines) + "\n" + DUMP_TCL.replace("{raw}", RAW).replace("{driver}", WORDLINE_DRIVER)
+    return "\n".join(lines) + "\n" + DUMP_TCL.replace("{raw}", RAW).replace("{drivers}", " ".join(WORD_DRIVERS))
 
 
 def run_openroad(run_dir, odb, libs, spef, openroad="openroad", timeout=TIMEOUT_S):
@@ -328,13 +343,15 @@ def capacitance_check(report, pin):
 
 # LIB_FILES as the flow sees it
 
-def lib_files(config, name, scratch, flow_home):
+def lib_files(config, name, scratch, flow_home, block_dir=None):
     """LIB_FILES from ORFS's print- target, run as the Makefile runs the flow, in a scratch folder."""
     scratch = Path(scratch)
     scratch.mkdir(parents=True, exist_ok=True)
     env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={Path(config).resolve()}",
                f"ARRAY={name}", "print-LIB_FILES"]
+    if block_dir is not None:
+        command.insert(-1, f"ARRAY_DIR={Path(block_dir).resolve()}")
     try:
         done = subprocess.run(command, cwd=scratch, env=env, capture_output=True, text=True,
                               timeout=MAKE_TIMEOUT_S)
@@ -400,7 +417,7 @@ def collect(block_dir, flow_home=None, config=CONFIG, openroad="openroad"):
         raise RoutedError(f"the block is {raw.get('design')!r} and its SPEF {design!r}, not {name!r}")
     summary = build_summary(raw, spef, name)
     summary["sta_spef_warnings"] = log.count("STA-1652")
-    summary["lib_files"] = lib_files(config, name, run_dir / "make", flow_home)
+    summary["lib_files"] = lib_files(config, name, run_dir / "make", flow_home, block_dir)
     summary["liberty_logs"] = liberty_reads(block_dir / "flow" / "logs" / PLATFORM / name / "base")
     summary["seconds"] = round(time.monotonic() - start, 2)
     validate(summary)
@@ -627,7 +644,8 @@ def drivers(terminals):
 
 
 def check_wordline_pairs(summary, netlist):
-    """Each wordline pin straight on its word's px_wld_2, both pins of a pair on the same one."""
+    """Each word-select pin straight on the driver the netlist gives it, a pair's two pins on the same
+    px_wld_2."""
     problems = []
     generated = {}
     for instance in netlist:
@@ -640,18 +658,19 @@ def check_wordline_pairs(summary, netlist):
     pins = 0
     checked = {}
     for instance in netlist:
-        pair = PAIRS.get(instance.cell)
+        pair = WORDLINE_PINS.get(instance.cell)
         if not pair:
             continue
         if instance.name not in routed:
             problems.append(f"{instance.name} is not in the block")
             continue
+        want = WORDLINE_DRIVER if instance.cell in PAIRS else None
         sources = []
         for pin in pair:
             net = dict(instance.pins).get(pin)
-            driver = [(name, p) for name, p, cell in generated.get(net, ()) if cell == WORDLINE_DRIVER]
-            if len(driver) != 1:
-                problems.append(f"the netlist gives {instance.name}/{pin} no single {WORDLINE_DRIVER}")
+            driver = [(name, p, cell) for name, p, cell in generated.get(net, ()) if is_output(cell, p)]
+            if len(driver) != 1 or want not in (None, driver[0][2]):
+                problems.append(f"the netlist gives {instance.name}/{pin} no single {want or 'driver'}")
                 continue
             expected = f"{driver[0][0]}/{driver[0][1]}"
             pins += 1
@@ -665,8 +684,8 @@ def check_wordline_pairs(summary, netlist):
                                 f"{', '.join(found) or 'nothing'}, not by {expected} alone")
                 continue
             master = routed.get(driver[0][0], {}).get("master")
-            if master != WORDLINE_DRIVER:
-                problems.append(f"{expected} drives {instance.name}/{pin} but is {master}")
+            if master != driver[0][2]:
+                problems.append(f"{expected} drives {instance.name}/{pin} but is {master}, not {driver[0][2]}")
             sources.append(driver[0][0])
             checked[actual] = net
         if len(sources) == 2 and sources[0] != sources[1]:
@@ -685,15 +704,16 @@ def check_wordline_pairs(summary, netlist):
 
 
 def check_wordline_loads(summary):
-    """Routed load (pins and wire) of every px_wld_2 output within its max_capacitance."""
+    """Routed load (pins and wire) of every output of a word driver (px_wld_2, the word clock gate)
+    within its max_capacitance."""
     problems = []
-    expected = {(i["name"], t["pin"]) for i in summary["instances"] if i["master"] == WORDLINE_DRIVER
+    expected = {(i["name"], t["pin"]) for i in summary["instances"] if i["master"] in WORD_DRIVERS
                 for t in i["terms"] if t["io"] == "OUTPUT" and t["sig"] not in SUPPLIES}
     listed = {(load["instance"], load["pin"]) for load in summary["wordline_loads"]}
     for instance, pin in sorted(expected - listed):
         problems.append(f"{instance}/{pin} has no load in the summary")
     for instance, pin in sorted(listed - expected):
-        problems.append(f"{instance}/{pin} is not a {WORDLINE_DRIVER} output of the block")
+        problems.append(f"{instance}/{pin} is not an output of a word driver ({', '.join(WORD_DRIVERS)})")
 
     worst = None
     for load in summary["wordline_loads"]:

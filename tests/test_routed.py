@@ -1,6 +1,7 @@
-"""The checks of the routed register file, on the block in build/array and on broken copies."""
+"""The checks of the routed register files, on the blocks in build/array and on broken copies."""
 
 import copy
+import functools
 import json
 import os
 from pathlib import Path
@@ -13,21 +14,40 @@ ROOT = Path(__file__).resolve().parent.parent
 NAME = "px_rf8x8"
 BLOCK = ROOT / "build" / "array" / NAME
 
+# blocks make array routes: generated instances, word-select pins and their nets, word driver outputs
+BLOCKS = {"px_rf8x8": (200, 256, 32, 40), "kit_rf8x8": (184, 128, 16, 8)}
+
+
+@functools.cache
+def collected(name):
+    try:
+        return routed.collect(ROOT / "build" / "array" / name)
+    except routed.RoutedError as error:
+        pytest.fail(f"no summary of the routed block {name}: {error}")
+
+
+def generated(name):
+    try:
+        return routed.read_netlist(ROOT / "build" / "array" / name / f"{name}.v")
+    except routed.RoutedError as error:
+        pytest.fail(str(error))
+
 
 @pytest.fixture(scope="module")
 def summary():
-    try:
-        return routed.collect(BLOCK)
-    except routed.RoutedError as error:
-        pytest.fail(f"no summary of the routed block: {error}")
+    return collected(NAME)
 
 
 @pytest.fixture(scope="module")
 def netlist():
-    try:
-        return routed.read_netlist(BLOCK / f"{NAME}.v")
-    except routed.RoutedError as error:
-        pytest.fail(str(error))
+    return generated(NAME)
+
+
+@pytest.fixture(scope="module", params=list(BLOCKS))
+def block(request, summary, netlist):
+    if request.param == NAME:
+        return NAME, summary, netlist
+    return request.param, collected(request.param), generated(request.param)
 
 
 def changed(summary):
@@ -49,43 +69,76 @@ def assert_fails(result, *words):
 
 # the block as routed
 
-def test_summary_written_whole(summary):
-    assert routed.load_summary(BLOCK / routed.RUN / routed.SUMMARY) == summary
+def test_summary_written_whole(block):
+    name, summary, _ = block
+    assert routed.load_summary(ROOT / "build" / "array" / name / routed.RUN / routed.SUMMARY) == summary
 
 
-def test_instances_on_block(summary, netlist):
+def test_instances_on_block(block):
+    name, summary, netlist = block
     result = routed.check_instances(summary, netlist)
     assert result.passed, result.problems
-    assert result.details["matched"] == len(netlist) == 200
+    assert result.details["matched"] == len(netlist) == BLOCKS[name][0]
 
 
-def test_supplies_on_block(summary):
+def test_supplies_on_block(block):
+    _, summary, _ = block
     result = routed.check_supplies(summary)
     assert result.passed, result.problems
     assert result.details["terminals"] >= 2 * len(summary["instances"])
 
 
-def test_wordline_pairs_on_block(summary, netlist):
+def test_wordline_pairs_on_block(block):
+    name, summary, netlist = block
     result = routed.check_wordline_pairs(summary, netlist)
     assert result.passed, result.problems
-    assert (result.details["pins"], result.details["nets"]) == (256, 32)
+    assert (result.details["pins"], result.details["nets"]) == BLOCKS[name][1:3]
 
 
-def test_wordline_loads_on_block(summary):
+def test_wordline_loads_on_block(block):
+    name, summary, _ = block
     result = routed.check_wordline_loads(summary)
     assert result.passed, result.problems
-    assert len(summary["wordline_loads"]) == 32
+    assert len(summary["wordline_loads"]) == BLOCKS[name][3]
 
 
-def test_liberty_on_block(summary):
+def test_liberty_on_block(block):
+    _, summary, _ = block
     result = routed.check_liberty(summary)
     assert result.passed, result.problems
 
 
-def test_table_on_block(summary):
-    code, text = routed.report(summary, BLOCK)
+def test_table_on_block(block):
+    name, summary, _ = block
+    code, text = routed.report(summary, ROOT / "build" / "array" / name)
     assert "worst" in text and "added by the flow" in text
     assert code == 0, text
+
+
+def test_one_tie_on_block(block):
+    _, summary, _ = block
+    ties = [i["name"] for i in summary["instances"] if i["master"].startswith("sg13g2_tie")]
+    assert ties == ["tie"]
+
+
+def buffered(summary, name, master, net, load, pin):
+    """A copy with a buffer from net to the given load pin."""
+    broken = changed(summary)
+    broken["instances"].append({"name": name, "master": master, "terms": [
+        {"pin": "A", "net": net, "io": "INPUT", "sig": "SIGNAL"},
+        {"pin": "X", "net": f"{name}_x", "io": "OUTPUT", "sig": "SIGNAL"},
+        {"pin": "VDD", "net": "VDD", "io": "INOUT", "sig": "POWER"},
+        {"pin": "VSS", "net": "VSS", "io": "INOUT", "sig": "GROUND"}]})
+    term(broken, load, pin)["net"] = f"{name}_x"
+    return broken
+
+
+def test_latch_gate_on_clock_tree_fails():
+    netlist = generated("kit_rf8x8")
+    broken = buffered(collected("kit_rf8x8"), "clkbuf_w2", "sg13g2_buf_2", "w2_gclk", "w2_bit6", "GATE")
+    result = routed.check_wordline_pairs(broken, netlist)
+    assert_fails(result, "w2_bit6/GATE", "clkbuf_w2/X", "w2_gate/GCLK")
+    assert_fails(result, "w2_gclk", "clkbuf_w2/A")
 
 
 # D12
@@ -129,13 +182,7 @@ def test_vss_on_vdd_fails(summary):
 # D20
 
 def test_buffer_between_wordline_and_bit_fails(summary, netlist):
-    broken = changed(summary)
-    broken["instances"].append({"name": "wl_buffer", "master": "sg13g2_buf_1", "terms": [
-        {"pin": "A", "net": "w0_wl", "io": "INPUT", "sig": "SIGNAL"},
-        {"pin": "X", "net": "wl_buffer_x", "io": "OUTPUT", "sig": "SIGNAL"},
-        {"pin": "VDD", "net": "VDD", "io": "INOUT", "sig": "POWER"},
-        {"pin": "VSS", "net": "VSS", "io": "INOUT", "sig": "GROUND"}]})
-    term(broken, "w0_bit3", "WL")["net"] = "wl_buffer_x"
+    broken = buffered(summary, "wl_buffer", "sg13g2_buf_1", "w0_wl", "w0_bit3", "WL")
     result = routed.check_wordline_pairs(broken, netlist)
     assert_fails(result, "w0_bit3/WL", "wl_buffer/X")
     assert_fails(result, "w0_wl", "wl_buffer/A")
