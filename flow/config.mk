@@ -26,6 +26,11 @@ export PRE_FLOORPLAN_TCL = $(PROJECT)/flow/pre_floorplan.tcl
 export POST_FLOORPLAN_TCL = $(ARRAY_DIR)/place.tcl
 export PRE_CTS_TCL = $(PROJECT)/flow/pre_cts.tcl
 
+# Detailed routing ends after iteration 6, the first of the stubborn-tile iterations, which alone
+# took about 20 minutes on a globally placed kit array, and later ones longer. A run that still
+# has markers then is not clean.
+export DETAILED_ROUTE_END_ITERATION = 6
+
 # one tie for the flip-flops' resets
 export SKIP_REPAIR_TIE_FANOUT = 1
 
