@@ -19,7 +19,7 @@ STUDY_GDS := $(STUDY:%=build/study/gds/%.gds)
 STUDY_LEF := $(STUDY:%=build/study/lef/%.lef)
 
 .PHONY: all gds lef lib verilog study study-results views test unit signoff pending clean venv \
-	array pin-access pictures bench-characterise
+	array array-area array-utilisation gatelevel pin-access pictures bench-characterise
 .DELETE_ON_ERROR:
 
 all: gds lef study lib array
@@ -79,28 +79,59 @@ views: lef lib
 	cp $(LIB) lib/
 	$(MAKE) verilog
 
-# the 8x8 register file through ORFS, at the core width committed in flow/px_rf8x8.mk; the
-# flow runs in a make of its own, so that none of this file's settings reach it
-ARRAY := px_rf8x8
-ARRAY_DIR := build/array/$(ARRAY)
-ARRAY_FINAL := $(ARRAY_DIR)/flow/results/ihp-sg13g2/$(ARRAY)/base
-# two threads everywhere, as in CI, so that the committed width routes the same on every machine
+# register files through ORFS: the px block and the same array of kit cells, each at the utilisation
+# and placement of the committed search (flow/NAME.mk, written by make array-utilisation). WORDS
+# takes the px block to another word count at the 8x8 block's utilisation. Each flow runs in a make
+# of its own, so that none of this file's settings reach it.
+WORDS ?= 8
+BLOCKS := px_rf$(WORDS)x8 $(if $(filter 8,$(WORDS)),kit_rf8x8)
+include flow/px_rf8x8.mk flow/kit_rf8x8.mk
+px_rf$(WORDS)x8_KIND ?= px
+px_rf$(WORDS)x8_WORDS ?= $(WORDS)
+px_rf$(WORDS)x8_BITS ?= 8
+px_rf$(WORDS)x8_PLACEMENT ?= script
+px_rf$(WORDS)x8_UTILISATION ?= $(px_rf8x8_UTILISATION)
+
+# two threads everywhere, as in CI, so that the committed utilisation routes the same on every machine
 ARRAY_CORES := 2
-include flow/$(ARRAY).mk
+ROUTED := $(BLOCKS:%=build/array/%/6_final.odb)
 
-array: $(ARRAY_DIR)/6_final.odb
+array: $(ROUTED)
 
-$(ARRAY_DIR)/$(ARRAY).v: plexbit/array.py plexbit/block.py flow/$(ARRAY).mk $(CELLS:%=lef/%.lef) | $(VENV_READY)
-	$(PYTHON) -m plexbit array 8 8 --width $(CORE_WIDTH_UM) --out $(ARRAY_DIR)
+# the generated netlist and floorplan stay beside the routed block
+.PRECIOUS: build/array/%/floorplan.mk
 
-$(ARRAY_DIR)/6_final.odb: $(ARRAY_DIR)/$(ARRAY).v $(GDS) lef/px_site.lef lib/plexbit_tt_1p20V_25C.lib \
+build/array/%/floorplan.mk: plexbit/array.py plexbit/block.py flow/px_rf8x8.mk flow/kit_rf8x8.mk \
+		$(CELLS:%=lef/%.lef) | $(VENV_READY)
+	$(PYTHON) -m plexbit array $($*_WORDS) $($*_BITS) --kind $($*_KIND) --placement $($*_PLACEMENT) \
+		--utilisation $($*_UTILISATION) --out build/array/$*
+
+build/array/%/6_final.odb: build/array/%/floorplan.mk $(GDS) lef/px_site.lef lib/plexbit_tt_1p20V_25C.lib \
 		$(wildcard flow/*.tcl) flow/config.mk
-	rm -rf $(ARRAY_DIR)/flow $(ARRAY_DIR)/6_final.*
-	mkdir -p $(ARRAY_DIR)/flow
-	cd $(ARRAY_DIR)/flow && env -u MAKEFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile \
-		DESIGN_CONFIG=$(abspath flow/config.mk) ARRAY=$(ARRAY) NUM_CORES=$(ARRAY_CORES) > flow.log 2>&1 \
-		|| { tail -30 flow.log; exit 1; }
-	for view in odb gds v spef sdc; do cp $(ARRAY_FINAL)/6_final.$$view $(ARRAY_DIR)/; done
+	rm -rf build/array/$*/flow build/array/$*/6_final.*
+	mkdir -p build/array/$*/flow
+	cd build/array/$*/flow && env -u MAKEFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(abspath flow/config.mk) ARRAY=$* ARRAY_DIR=$(abspath build/array/$*) \
+		NUM_CORES=$(ARRAY_CORES) > flow.log 2>&1 || { tail -30 flow.log; exit 1; }
+	for view in odb gds v spef sdc; do cp build/array/$*/flow/results/ihp-sg13g2/$*/base/6_final.$$view build/array/$*/; done
+
+# gate-level write-then-read of every routed block in Icarus, on its generated and its routed netlist
+gatelevel: $(ROUTED) | $(VENV_READY)
+	$(foreach block,$(BLOCKS),\
+		$(PYTHON) -m plexbit.gatelevel build/array/$(block)/$(block).v --words $($(block)_WORDS) \
+			--bits $($(block)_BITS) --out build/array/$(block)/gatelevel/generated && \
+		$(PYTHON) -m plexbit.gatelevel build/array/$(block)/6_final.v --top $(block) --words $($(block)_WORDS) \
+			--bits $($(block)_BITS) --out build/array/$(block)/gatelevel/routed && ) true
+
+# routed area per bit against the kit-only arrays, the array_area bench run on its own (signoff voids
+# a command that does not read the cell's netlist; signoff/pending)
+array-area: $(ROUTED) | $(VENV_READY)
+	$(PYTHON) benches/array_area.py
+
+# densest clean utilisation of every block and placement, in steps of 5% then by bisection to 1%;
+# rewrites flow/utilisation.csv and flow/NAME.mk, to be committed when the cells change
+array-utilisation: $(GDS) lef/px_site.lef lib/plexbit_tt_1p20V_25C.lib | $(VENV_READY)
+	$(PYTHON) -m plexbit.utilisation
 
 # pin access of the built LEFs through OpenROAD's detailed router
 pin-access: lef | $(VENV_READY)
@@ -109,7 +140,7 @@ pin-access: lef | $(VENV_READY)
 
 # PNG of every cell and of the routed block under build/pictures
 pictures: gds array | $(VENV_READY)
-	$(PYTHON) -m plexbit.pictures $(GDS) $(ARRAY_DIR)/6_final.gds --out build/pictures
+	$(PYTHON) -m plexbit.pictures $(GDS) $(BLOCKS:%=build/array/%/6_final.gds) --out build/pictures
 
 unit: | $(VENV_READY)
 	$(PYTHON) -m pytest -q
@@ -122,7 +153,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: all unit pin-access signoff pending
+test: all unit gatelevel array-area pin-access signoff pending
 
 clean:
 	rm -rf build

@@ -42,8 +42,11 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - Area is quoted against two kit-only arrays, the same array built from kit cells and the
        smallest kit array. An area budget table replaces the goal formula, and px_bitr_1 (read
        port inside, 4 sites, 0.63 of the smallest kit array) is the first cell of the core set.
-     - Pending as ``plexbit:spec:array_area_vs_kit`` and ``scope:array:rf8x8_routed``. The
-       array_area bench and both array_area rows are not built yet.
+     - The array_area bench (``plexbit/array_area.py``) gives both array_area rows from routed
+       cores, run by ``make array-area`` because signoff voids a command that reads no netlist.
+       On 2026-12-20 px_rf8x8 had 0.84 of kit_rf8x8's routed core and 0.98 of the smallest kit
+       array's (register file document, Blocks). The first misses the specification's 0.75 and
+       is pending as ``plexbit:spec:array_area_vs_kit`` with its figure.
    * - D2
      - The hold test toggled D at 400 MHz for the whole 10 µs. One microsecond of such a run took
        12.5 s, and the 52 hold runs of the library bit and about 300 of the study would have
@@ -76,8 +79,10 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - medium
      - Kit flip-flops capture WDATA at the rising edge, and the clock gates capture WE and the
        decoded WADDR at the same edge.
-     - Pending as ``scope:array:rf8x8_routed``. The test is a gate-level write-then-read of each
-       array in Icarus, before and after routing, with WDATA and WADDR changing in each cycle.
+     - ``make gatelevel`` simulates each routed block in Icarus on its generated and its routed
+       netlist, writing and reading every word with WDATA and WADDR changing in each cycle, and
+       ``tests/test_gatelevel.py`` runs every kind of block. A copy of the px netlist with two
+       words' write wordlines swapped fails with 23 mismatches.
    * - D5
      - With a word count that is not a power of two (6 words, say), read addresses 6 and 7 enable
        no driver. The bitline then floats and drifts to mid-rail at ss within tens of
@@ -106,8 +111,10 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - medium
      - SKIP_REPAIR_TIE_FANOUT is set in each flow. The reference uses one shared tie, and that
        tie is counted in its area.
-     - Pending as ``scope:array:kit_reference``. A count of the tie cells in the reference
-       netlist belongs to it.
+     - The array_area bench counts exactly one tie cell in each routed netlist, px_rf8x8 (8
+       resets) and kit_rf8x8 (72), and fails on none or two. ``tests/test_array.py`` finds all 72
+       resets of the kit reference on the one tie, and ``tests/test_routed.py`` finds one tie in
+       each routed block.
    * - D8
      - The kit latch spends about 23 fJ a cycle in its internal clock inverters, while the
        wordline charge of the bit came from the bench sources and was not counted. The energy
@@ -130,8 +137,10 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - medium
      - The search ends with a bisection to 1%. Its result is committed, and CI routes each block
        at that utilisation.
-     - Pending as ``scope:array:rf8x8_routed``. The target ``make array-utilisation`` is not
-       written.
+     - ``make array-utilisation`` steps by 5 % and bisects to 1 %, and its runs are committed in
+       ``flow/utilisation.csv``: px_rf8x8 at 90 %, kit_rf8x8 at 92 % (its script placement; 91 %
+       with global placement) and kitao_rf8x8, the smallest kit array, at 89 %. ``tests/test_utilisation.py`` runs the search on
+       stand-in flows with limits from 51 to 100 % and checks the run just past each limit.
    * - D10
      - The stock ORFS track file puts Metal2 tracks 0.42 µm apart in x, which does not match the
        0.48 µm site pitch. Pins on the site grid would sit off the router tracks in most
@@ -166,10 +175,11 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
        decode) with one line in the log, and it still routed clean.
      - high
      - A PRE_FLOORPLAN_TCL script sets dont_touch on each instance with a three-state output.
-     - ``flow/pre_floorplan.tcl`` sets it on the 64 px_rdrv_1 and their nets. The instance check
-       of ``plexbit/routed.py`` (``tests/test_routed.py``) finds every generated instance in the
-       routed block under its name and master, and fails on a copy with one dropped. The
-       gate-level write-then-read after routing is pending as ``scope:array:rf8x8_routed``.
+     - ``flow/pre_floorplan.tcl`` sets it on the 64 px_rdrv_1 of px_rf8x8, the 64
+       sg13g2_einvn_2 of kit_rf8x8 and their nets. The instance check of ``plexbit/routed.py``
+       (``tests/test_routed.py``) finds every generated instance of both routed blocks under its
+       name and master, and fails on a copy with one dropped. The gate-level write-then-read of
+       both routed netlists (``make gatelevel``) reads every word back.
    * - D13
      - global_connect skips an instance marked dont_touch (ODB-0383), and the PDN step joins VDD
        and VSS only through it. With the D12 fix alone, every three-state driver of a routed
@@ -212,9 +222,12 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - high
      - The wordline nets are left out of CTS (``set_cts_config -skip_nets``), and the three-state
        instances and their nets are dont_touch.
-     - ``flow/pre_cts.tcl`` skips the 32 nets that px_wld_2 drives. The pair check of
-       ``plexbit/routed.py`` finds every WL, WL_B, RE and RE_B pin on a net driven only by its
-       word's px_wld_2, and fails on a copy with a buffer between w0_wld and one bit's WL.
+     - ``flow/pre_cts.tcl`` skips the 32 nets that px_wld_2 drives and the eight word clock nets.
+       The pair check of ``plexbit/routed.py`` finds every WL, WL_B, RE and RE_B pin on a net
+       driven only by its word's px_wld_2, and fails on a copy with a buffer between w0_wld and
+       one bit's WL. In the kit reference it holds each latch's GATE to its word's clock gate,
+       and it failed on all 64 latches of a first kit_rf8x8 run, in which CTS had buffered the
+       word clock nets.
    * - D21
      - The characteriser took the three-state disable time as the time a 100 kΩ pull moves Z,
        0.39 to 9.1 ns, and STA carried that as the bitline's slew, 3.0 to 3.9 ns at the output
@@ -244,8 +257,10 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
        from the utilisation, and refuses one with fewer row pairs than the stack needs. Each kit
        figure is the smaller of its scripted and its globally placed core.
      - ``tests/test_array.py`` holds the core height to eight row pairs at two utilisations and
-       refuses seven. The utilisation search and the kit references are pending as
-       ``scope:array:rf8x8_routed`` and ``scope:array:kit_reference``.
+       refuses seven. The committed search (``flow/utilisation.csv``, made by ``make
+       array-utilisation`` on 2026-12-20) routed every kit reference with its stack placed by the
+       script and by the global placer, and took the smaller core: kit_rf8x8 4064.3 µm² scripted
+       against 4093.3 µm² placed freely, and the AND-OR form 3454.6 against 3483.7 µm².
    * - D24
      - CTS rebuilds every clock net it finds, which odb refuses on a dont_touch net (ODB-0370,
        read in OpenROAD's source, not seen here), and WL is a clock pin. With 16 words each WDATA
@@ -256,8 +271,9 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - ``flow/pre_cts.tcl``, and ``tests/test_array.py`` counts one buffer a data line at 2 and 8
        words and two at 16, each with at most eight bit loads. Timing-driven global placement
        removes every buffer that is not dont_touch, so ``place.tcl`` marks the data-line buffers,
-       and the instance check finds them in the routed block. The 1-word and 16-word flows are
-       pending as ``scope:array:rf8x8_routed``.
+       and the instance check finds them in the routed block. A 16-word block routed clean at
+       90 % on 2026-12-20 and passed its routed checks and gate-level runs, and a 1-word block
+       routed at 70 % (register file document, Other word counts).
    * - D25
      - At the measured rates the plan overran CI's 60 minutes on two cores: three cells with no
        array took 33 minutes, three array flows would add about 33 and a sizing check on

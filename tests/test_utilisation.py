@@ -274,3 +274,15 @@ def test_markers_of_a_real_report(tmp_path):
     folder = flow_dir(tmp_path, drc_errors=25)
     shutil.copy(ROOT / "tests" / "fixtures" / "px_rf8x8_route_drc_25.rpt", folder / "reports" / BASE / "5_route_drc.rpt")
     assert utilisation.judge(folder, "kit_rf8x8", 0)[0] == "25 DRC markers after detailed routing"
+
+
+def test_committed_search_matches_the_cells():
+    """A cell resized since the committed search changes these widths; run make array-utilisation."""
+    runs, chosen = utilisation.read_results()
+    assert {run.kind for run in chosen} == set(array.KINDS)
+    for run in runs:
+        plan = array.floorplan(8, 8, utilisation=run.target / 100, kind=run.kind)
+        assert run.width_um == pytest.approx(plan.core[2] - plan.core[0], abs=1e-3), run
+        assert run.cell_um2 == pytest.approx(array.cell_area(8, 8, kind=run.kind), abs=0.01), run
+    for run in chosen:
+        assert (ROOT / "flow" / f"{run.block}.mk").read_text() == utilisation.block_mk(run)

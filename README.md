@@ -15,7 +15,7 @@ a table of the kit's rule values. No PCell and no kit cell is used.
 | `cells/NAME.v` | behavioural Verilog model of each cell (by hand) |
 | `lef/`, `lib/`, `verilog/` | committed views: LEF from the drawn GDS, Liberty from the characteriser, Verilog with specify delays from the tt Liberty |
 | `benches/` | ngspice benches that `signoff` runs on the extracted netlists |
-| `flow/` | the register file's ORFS configuration: tracks, power grid, flow hooks and the committed core width |
+| `flow/` | the register files' ORFS configuration: tracks, power grid and flow hooks, and the committed utilisation search (`utilisation.csv`, `NAME.mk`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design documents (reStructuredText) |
 
@@ -23,10 +23,14 @@ a table of the kit's rule values. No PCell and no kit cell is used.
 
     make            # draws every cell into build/gds and build/lef, the study's into build/study,
                     # characterises the library into build/lib, and routes the 8x8 register
-                    # file into build/array/px_rf8x8
-    make test       # unit tests, the pin-access run, signoff run on both configurations, then
-                    # the pending list
-    make array      # only the register file: plexbit array 8 8, then OpenROAD-flow-scripts
+                    # file and the same array of kit cells into build/array
+    make test       # unit tests, the gate-level runs, the pin-access run, signoff run on both
+                    # configurations, then the pending list
+    make array      # only the two blocks: plexbit array, then OpenROAD-flow-scripts, each at its
+                    # committed utilisation (make array WORDS=16 takes the px block to 16 words)
+    make gatelevel  # write-then-read of each routed block in Icarus, generated and routed netlist
+    make array-utilisation  # densest clean utilisation of the px block and of every kit-only
+                            # array, about an hour on eight cores; rewrites flow/utilisation.csv
     make pin-access # every cell's pins through OpenROAD's detailed router pin access
     make pictures   # PNG of every cell and of the routed block under build/pictures
     make views      # copies the built LEF and Liberty into lef/ and lib/, and writes verilog/
@@ -35,7 +39,8 @@ a table of the kit's rule values. No PCell and no kit cell is used.
                              # the time, by cell and arc family (taskset -c 0,1 for two cores)
 
 The build needs the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Python 3.11,
-ngspice, and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`. On first use `make` creates `build/venv` and installs the project into it with its
+ngspice, Debian's Icarus Verilog (`/usr/bin/iverilog`), and OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`. On first use `make` creates `build/venv` and installs the project into it with its
 PyPI packages, `klayout` for drawing, `liberty-parser` for reading and writing Liberty and
 `pytest` for the tests, so both commands work on a fresh clone (set `HOST_PYTHON` to use another
 interpreter for the venv). `.ci/run` installs the Debian
