@@ -847,6 +847,47 @@ carry out, so a loop with a wrong source name must fail on its error line. The d
 of two ideal current sources, whose currents fall to a hundredth at times we know by hand. The
 readers are tested with broken logs, and the bisection with answers just outside its window.
 
+CI run time
+-----------
+
+CI must end within 60 minutes on two cores. The run below is ``bash .ci/run`` on a clean clone of
+commit abc0745 in a fresh folder, with an empty HOME and a read-only copy of the shared folder
+beside it, held to two cores with ``taskset -c 0,1`` on 2026-12-20. It passed, with 770 tests
+passed and 5 xfailed, SIGNOFF OPEN for the library (only array_area_vs_kit open, pending) and
+SIGNOFF PASS for the study. Each part's time is read from the clock at its first line of output.
+
+.. list-table:: CI on two cores, commit abc0745
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Part
+     - Time
+   * - setup, drawing and extraction of the cells and the study
+     - 1 min 4 s
+   * - characterisation, tt and ss
+     - 2 min 25 s
+   * - px_rf8x8 through the flow
+     - 2 min 21 s
+   * - kit_rf8x8 through the flow
+     - 2 min 15 s
+   * - unit tests (pytest)
+     - 2 min 37 s
+   * - gate-level runs of both blocks, generated and routed
+     - 3 s
+   * - array_area bench (``make array-area``)
+     - under 1 s
+   * - pin access
+     - 3 s
+   * - ``signoff run signoff/plexbit.toml``
+     - 4 min 13 s
+   * - ``signoff run signoff/study.toml``
+     - 7 min 51 s
+   * - whole run
+     - 22 min 52 s
+
+The two study runs of the same CI took 5 min 22 s at commit 3e0eab6 and 7 min 51 s here, with no
+change to the study, so a part's time varies by minutes from one run to the next.
+
 Timing
 ======
 
