@@ -1,54 +1,43 @@
-# aeff_latch plan: input and feedback gates with the second inverter in the bottom half,
-# forward inverter on top
+# aeff_latch plan: input device and feedback gate in the bottom half, both inverters on top
 
-SITES = 6
+SITES = 4
 
 DIRECTIONS = {"D": "INPUT", "E": "INPUT", "E_B": "INPUT", "S": "INOUT", "QB": "OUTPUT"}
 
 
 def draw(cell):
-    # the feedback gate's nfb meets the second inverter across a break, so that nfb can cross
-    # the middle zone in Metal1 clear of the gate contacts
-    cell.row("nb", ["D", "XMN1@e1", "S", "XMN4@eb2", "nfb", "|", "nfb", "XMN3@qb", "VSS"])
-    cell.row("pb", ["D", "XMP1@eb1", "S", "XMP4@e2", "nfb", "|", "nfb", "XMP3@qb", "VDD"])
-    cell.column("sx", right_of="pb", net="S")
+    # both inverters share the supply contact
+    cell.row("pt", ["QB", "XMP2@s", "VDD", "XMP3@qb", "nfb"])
+    cell.row("nt", ["QB", "XMN2@s", "VSS", "XMN3@qb", "nfb"])
 
-    # forward inverter, its gate brought over the VDD rail on sx
-    cell.row("pt", ["VDD", "XMP2@s", "QB"], contact_on_track=("QB", 2))
-    cell.row("nt", ["VSS", "XMN2@s", "QB"])
+    # the feedback PMOS sits over its NMOS, right of the forward inverter's gate, which comes down
+    # for S above the input device's gate
+    cell.row("pb", ["S", "XMP4@e2", "nfb"], after="s")
+    cell.row("nb", ["D", "XMN1@e1", "S", "XMN4@eb2", "nfb"], align=("eb2", "e2"))
+    cell.column("nx", right_of="pb", net="nfb")
 
-    # E in poly across the gap, E_B in Metal1 over it
-    cell.poly_bar("e1", "e2", "bottom", level=8)
+    # E in poly from the input device to the feedback PMOS, E_B below it
+    cell.poly_contact("e1", "bottom", level=6)
     cell.poly_contact("eb2", "bottom", level=6)
-    cell.poly_contact("eb1", "bottom", level=10)
-    cell.poly_contact("e2", "bottom", level=10)
-    e_b = cell.pad_metal("eb2", "bottom")
-    cell.pad_metal("eb1", "bottom")
-    (x_low, y_low), (x_high, y_high) = cell.pad_centre("eb2", "bottom"), cell.pad_centre("eb1", "bottom")
-    cell.wire("E_B", "Metal1", (x_high, y_high), (x_high, y_low), (x_low, y_low))
+    cell.poly_bar("e1", "e2", "bottom", level=9)
 
-    # nfb joined in each row over the break and across the gap in its middle
-    for row in ("nb", "pb"):
-        first, second = cell.contact("nfb", row, 0).bar, cell.contact("nfb", row, 1).bar
-        cell.wire("nfb", "Metal1", (first.center().x, first.center().y),
-                  (second.center().x, second.center().y), width=first.height())
-    low, high = cell.contact("nfb", "nb").bar, cell.contact("nfb", "pb").bar
-    x_n = (low.center().x + cell.contact("nfb", "nb", 1).bar.center().x) // 2
-    cell.wire("nfb", "Metal1", (x_n, low.center().y), (x_n, high.center().y))
-
-    # D and S across the gap in Metal2, S on to the bridge
-    cell.link("D", "bottom")
+    # S and nfb across the gap in Metal2, S on to the inverter gate, nfb to the bridge. The S pad
+    # is kept at its least size, because grown for area it leaves a notch beside the via's landing.
     x_s, _ = cell.link("S", "bottom")
-    cell.reach("sx", "bottom", 8, x_s)
-    cell.poly_bar("sx", "s", "top", level=27)
+    cell.reach("s", "bottom", 12, x_s, layer="Metal1", joined=True)
+    x_f, _ = cell.link("nfb", "bottom")
+    cell.reach("nx", "bottom", 12, x_f)
 
-    # QB back to the second inverter
-    cell.poly_contact("qb", "top", level=25)
-    qb = cell.strip("QB", "top")
-    cell.join(qb, cell.pad_metal("qb", "top"))
+    # nfb across the top half in Metal2 to the bridge
+    x_t, _ = cell.link("nfb", "top")
+    cell.reach("nx", "top", 27, x_t)
+
+    # QB across the top half and back to the second inverter's gate
+    x_o, qb = cell.link("QB", "top", "Metal1")
+    cell.reach("qb", "top", 27, x_o, layer="Metal1", from_layer="Metal1")
 
     cell.pin("D", cell.contact("D", "nb").bar)
     cell.pin("S", cell.contact("S", "nb").bar)
-    cell.pin("E", cell.pad_metal("e2", "bottom"))
-    cell.pin("E_B", e_b)
-    cell.pin("QB", qb)
+    cell.pin("E", cell.pad_metal("e1", "bottom"))
+    cell.pin("E_B", cell.pad_metal("eb2", "bottom"))
+    cell.pin("QB", *qb)

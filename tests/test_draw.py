@@ -240,7 +240,7 @@ def test_strip_refuses_contacts_in_two_columns(tmp_path):
 
 
 @pytest.mark.parametrize("name, sites", [("tgff_latch", 5), ("passff_latch", 4), ("piff_latch", 5),
-                                         ("aeff_latch", 6), ("lvff_latch", 4), ("nedff_latch", 5)])
+                                         ("aeff_latch", 4), ("lvff_latch", 4), ("nedff_latch", 5)])
 def test_study_candidates_draw(name, sites, frame):
     cell = draw.build(name, cells_dir=ROOT / "study", frame=frame)
     assert cell.width == sites * frame.site
