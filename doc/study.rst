@@ -75,11 +75,22 @@ line of the device it feeds.
 Where the input gate and a clocked feedback share S in one half, their gates cross (E over E_B at
 one column, E_B over E at the next). The poly of each column is cut in the middle zone, E is
 joined in poly across the gap between the columns and E_B in Metal1 above it. D and S then cross
-the middle zone in Metal2, which keeps Metal1 free for the gate contacts. In aeff the feedback
-gate's nfb meets the second inverter across a break in the diffusion, so that nfb can cross the
-middle zone in Metal1 at the break's centre, clear of every gate contact. That costs aeff a sixth
-site. No plan for a four-site tgff or piff was found. Their bottom rows hold three gates and a
-shared contact (1.63 µm), and the S bridge needs another 0.27 µm beside them.
+the middle zone in Metal2, which keeps Metal1 free for the gate contacts. No plan for a four-site
+tgff or piff was found. Their bottom rows hold three gates and a shared contact (1.63 µm), and the
+S bridge needs another 0.27 µm beside them.
+
+aeff and lvff take four sites, with both inverters in the top half as in nedff. Their bottom NMOS
+row holds the input device and the feedback NMOS on a shared S contact, and the one bottom PMOS
+sits over the NMOS of its own transmission gate, on a column that is cut in the middle zone. In
+aeff that PMOS is the feedback device (E over E_B). E joins it to the input device in poly, the
+forward inverter's gate comes down beside it for S, above the input device's gate, and nfb
+crosses the VDD rail on a bridge at its other side. In lvff the PMOS is the input device (E_B
+over E), and E_B joins it to the feedback NMOS in poly. The forward inverter's gate would run
+over that PMOS, so S crosses the VDD rail on a bridge at the right side of the cell and nfb on
+one at the left. Neither cell fits in three sites (1.44 µm). Four NMOS devices put two gates in
+one NMOS row, and no two of them form a series stack with a bare middle node. That row therefore
+holds at least two gates and a shared contact (1.32 µm), which need 1.53 µm with half an Act.b
+space at each end.
 
 Every candidate passes the kit's DRC, LVS against its schematic and the LEF check in
 ``signoff run signoff/study.toml``. The abstracts are written to ``build/lef`` and are not
