@@ -23,6 +23,8 @@ def main(argv):
         print(f"survival: {problem}", file=sys.stderr)
         return 1
     sys.stdout.write(survival.report(found))
+    for note in survival.notes(found):
+        print(f"survival: {note}", file=sys.stderr)
     return 0
 
 

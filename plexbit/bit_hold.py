@@ -13,30 +13,22 @@ import sys
 from pathlib import Path
 
 from plexbit.stimulus import PERIOD_NS, enable_pulse, pwl
-from plexbit.survival import (HOLD_MAX_STEP_NS, HOLD_STEP_NS, SNM_STEPS, START_NS, STORED, SurvivalError,
-                              TOGGLE_CYCLES, hold_data_points, hold_end_ns, hold_start_ns, lobe_margin,
-                              read_table, supply, toggle_ns)
+from plexbit.survival import (HOLD_MAX_STEP_NS, HOLD_STEP_NS, QB_BAND, SAMPLE_BEFORE_NS, SNM_STEPS, START_NS,
+                              STORED, SurvivalError, TOGGLE_CYCLES, hold_data_points, hold_end_ns, hold_start_ns,
+                              level_margin, lobe_margin, read_table, supply, toggle_ns, write_checks_ns)
 
 DECK = "benches/bit_hold.sp"
 HOLD_FILE = "bit_hold_hold.txt"
 SNM_FILE = "bit_hold_snm.txt"
-SAMPLE_BEFORE_NS = 0.05
 
-# How close to its rail, as a fraction of the supply, a stored level must stay. A kept ns stays
-# within a few mV of its rail; without the feedback, QB stays at its rail through the hold at tt
-# while ns drifts about 0.1 V, so ns has the tighter band.
-QB_BAND = 0.10
+# How close to its rail, as a fraction of the supply, ns must stay; QB keeps the study's band. A
+# kept ns stays within a few mV of its rail; without the feedback, QB stays at its rail through
+# the hold at tt while ns drifts about 0.1 V, so ns has the tighter band.
 NS_BAND = 0.05
 
 
 class BitHoldError(SurvivalError):
     """The bench's data are missing, short or unreadable."""
-
-
-def write_checks_ns(value):
-    """(time, level written) at the end of each write's cycle, before D moves: the opposite, then value."""
-    return [(START_NS + 0.75 * PERIOD_NS - SAMPLE_BEFORE_NS, 1 - value),
-            (hold_start_ns() - SAMPLE_BEFORE_NS, value)]
 
 
 # deck text
@@ -136,12 +128,6 @@ def write_deck(root="."):
 def _nodes(value, stored):
     """(vector, its band, whether it rests high) of the instance that stores value, holding stored."""
     return [(f"qb_hold{value}", QB_BAND, stored == 0), (f"xhold{value}.ns", NS_BAND, stored == 1)]
-
-
-def level_margin(level, band, high, vdd):
-    """How far in V a level is inside the band at its rail. A level beyond the rail only gains."""
-    toward_other = vdd - level if high else level
-    return band * vdd - toward_other
 
 
 def writes(table, vdd):

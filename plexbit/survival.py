@@ -5,8 +5,9 @@ sections below, so the hold section is written once and both decks carry the sam
 deck holds three parts behind `.if` and runs them one after another with alterparam and reset, so
 that each analysis simulates only its own instances. The decks save their waveforms with wrdata
 into the run folder, and benches/survival.py hands that folder to `figures`, which checks the stored
-bits, the hold and the hold static noise margin of each candidate. Anything it cannot read raises
-SurvivalError, so a broken run gives a non-zero exit and no figure.
+bits, the writes, the hold and the hold static noise margin of each candidate. A level counts as
+stored only while QB stays within QB_BAND of the supply of its rail; S is reported and not judged.
+Anything it cannot read raises SurvivalError, so a broken run gives a non-zero exit and no figure.
 """
 
 import bisect
@@ -18,6 +19,12 @@ from plexbit.stimulus import EDGE_NS, PERIOD_NS, SEQUENCES, bits, data_pwl, enab
 
 CANDIDATES = ("tgff", "passff", "piff", "aeff", "lvff", "nedff")
 SNM_LIMIT_MV = 120.0
+
+# A stored level is judged on QB, which must stay within this fraction of the supply of its rail.
+# S is not judged, because a single-device feedback (nedff, lvff) leaves it a threshold off its
+# rail by design, while a latch with no feedback can rest S on the right side of vdd/2 with QB
+# near mid-rail.
+QB_BAND = 0.10
 
 DECKS = {"survival": "benches/survival.sp", "survival_mismatch": "benches/survival_mismatch.sp"}
 HOLD_FILE = "survival_hold.txt"
@@ -62,6 +69,12 @@ def stores_end_ns():
 def sample_times_ns(count):
     """When QB of each stored bit is read: the end of the cycle's low phase, before the next enable."""
     return [START_NS + (k + 1) * PERIOD_NS - SAMPLE_BEFORE_NS for k in range(count)]
+
+
+def write_checks_ns(value):
+    """(time, level written) at the end of each write's cycle, before D moves: the opposite, then value."""
+    return [(START_NS + 0.75 * PERIOD_NS - SAMPLE_BEFORE_NS, 1 - value),
+            (hold_start_ns() - SAMPLE_BEFORE_NS, value)]
 
 
 # deck text
@@ -272,37 +285,77 @@ def supply(table):
 
 # figures
 
+def level_margin(level, band, high, vdd):
+    """How far in V a level is inside the band at its rail. A level beyond the rail only gains."""
+    toward_other = vdd - level if high else level
+    return band * vdd - toward_other
+
+
+def qb_margin(qb, stored, vdd):
+    """Margin in V of QB for a stored bit: QB rests high on a stored 0 and low on a stored 1."""
+    return level_margin(qb, QB_BAND, stored == 0, vdd)
+
+
 def stores(table, cell, vdd):
-    """(1 or 0, least distance in mV of QB from vdd/2 on the right side) over every bit of the sequences."""
+    """(1 or 0, least margin in mV of QB inside its band) over every bit of the sequences."""
     worst = math.inf
     for sequence, text in SEQUENCES.items():
         levels = bits(text)
         for bit, t in zip(levels, sample_times_ns(len(levels))):
-            qb = table.at(f"qb_store_{cell}_{sequence}", t * 1e-9)
-            worst = min(worst, (qb - vdd / 2) if bit == 0 else (vdd / 2 - qb))
+            worst = min(worst, qb_margin(table.at(f"qb_store_{cell}_{sequence}", t * 1e-9), bit, vdd))
     return int(worst > 0), worst * 1e3
 
 
-def holds(table, cell, vdd):
-    """(1 or 0, least distance in mV of S from vdd/2 on the right side) of both hold instances.
+def writes(table, cell, vdd):
+    """(1 or 0, least margin in mV of QB inside its band) after each of the two writes of both
+    hold instances, the opposite value first."""
+    least = math.inf
+    for value in STORED:
+        for t, level in write_checks_ns(value):
+            least = min(least, qb_margin(table.at(f"qb_hold{value}_{cell}", t * 1e-9), level, vdd))
+    return int(least > 0), least * 1e3
 
-    The verdict needs S and QB of both instances on the right side of vdd/2 at the end of the
-    toggling. The distance is the least from the start of the hold to the end, so that it shows the
-    dips that D's edges couple onto S as well as the slow loss of a leaking node.
-    """
+
+def holds(table, cell, vdd):
+    """(1 or 0, least margin in mV of QB inside its band) of both hold instances, at every point from
+    the start of the hold to the end of the toggling, so that the dips that D's edges couple in count
+    as well as the slow loss of a leaking node."""
     scale, start, end = table.scale, hold_start_ns() * 1e-9, hold_end_ns() * 1e-9
     if scale[0] > start or scale[-1] < end:
         raise SurvivalError(f"{table.path}: the data run from {scale[0]:.6g} to {scale[-1]:.6g} s, "
                             f"and the hold from {start:.6g} to {end:.6g} s")
-    least, verdict = math.inf, 1
+    least = math.inf
     for value in STORED:
-        sign = 1 if value else -1
-        s = table.column(f"s_hold{value}_{cell}")
-        least = min([least, *(sign * (level - vdd / 2) for t, level in zip(scale, s) if start <= t <= end)])
-        s_end = table.at(f"s_hold{value}_{cell}", end)
-        qb_end = table.at(f"qb_hold{value}_{cell}", end)
-        verdict &= sign * (s_end - vdd / 2) > 0 and sign * (vdd / 2 - qb_end) > 0
-    return int(verdict), least * 1e3
+        name = f"qb_hold{value}_{cell}"
+        levels = [table.at(name, start), table.at(name, end)]
+        levels += [level for t, level in zip(scale, table.column(name)) if start <= t <= end]
+        least = min(least, *(qb_margin(level, value, vdd) for level in levels))
+    return int(least > 0), least * 1e3
+
+
+def storage_levels(table, cell):
+    """{figure: S in mV} of both hold instances after the write and at the end of the hold."""
+    found = {}
+    for value in STORED:
+        name = f"s_hold{value}_{cell}"
+        written_ns = write_checks_ns(value)[-1][0]
+        found[f"{cell}_s{value}_written_mv"] = table.at(name, written_ns * 1e-9) * 1e3
+        found[f"{cell}_s{value}_held_mv"] = table.at(name, hold_end_ns() * 1e-9) * 1e3
+    return found
+
+
+def hold_figures(table, cell, vdd, verdict):
+    """The write and hold figures of one candidate, the verdict named as its bench names it.
+
+    The verdict needs both writes and the whole hold. Its margin is the hold's own, so that a lost
+    write (writes 0) and a lost hold (writes 1, verdict 0) are told apart.
+    """
+    written, written_mv = writes(table, cell, vdd)
+    held, held_mv = holds(table, cell, vdd)
+    found = {f"{cell}_writes": written, f"{cell}_writes_mv": written_mv,
+             verdict: int(written and held), f"{verdict}_mv": held_mv}
+    found.update(storage_levels(table, cell))
+    return found
 
 
 def lobe_margin(forced, response, back_forced, back_response, value):
@@ -388,7 +441,7 @@ def figures(bench, folder, candidates=CANDIDATES):
     found = {}
     if bench == "survival_mismatch":
         for cell in candidates:
-            found[f"{cell}_holds_both"], found[f"{cell}_holds_both_mv"] = holds(hold, cell, vdd)
+            found.update(hold_figures(hold, cell, vdd, f"{cell}_holds_both"))
         return found
     sequences, butterfly = read_table(folder / STORES_FILE), read_table(folder / SNM_FILE)
     for table in sequences, butterfly:
@@ -396,7 +449,7 @@ def figures(bench, folder, candidates=CANDIDATES):
             raise SurvivalError(f"{table.path} was run at another supply than {hold.path}")
     for cell in candidates:
         found[f"{cell}_stores"], found[f"{cell}_stores_mv"] = stores(sequences, cell, vdd)
-        found[f"{cell}_retains"], found[f"{cell}_retains_mv"] = holds(hold, cell, vdd)
+        found.update(hold_figures(hold, cell, vdd, f"{cell}_retains"))
         found[f"{cell}_snm0_mv"], found[f"{cell}_snm1_mv"] = snm(butterfly, cell)
         found[f"{cell}_hold_snm_mv"] = min(found[f"{cell}_snm0_mv"], found[f"{cell}_snm1_mv"])
     found["survivors"] = survivors(found, candidates)
@@ -405,6 +458,21 @@ def figures(bench, folder, candidates=CANDIDATES):
 
 def report(found):
     return "".join(f"{name} = {value:.6g}\n" for name, value in found.items())
+
+
+def notes(found, candidates=CANDIDATES):
+    """One line for each candidate that lost a write or a hold, for the post script to print beside
+    the figures."""
+    lines = []
+    for cell in candidates:
+        verdict = f"{cell}_retains" if f"{cell}_retains" in found else f"{cell}_holds_both"
+        if not found[f"{cell}_writes"]:
+            lines.append(f"{cell} did not write its values: after a write QB stood "
+                         f"{-found[f'{cell}_writes_mv']:.0f} mV further from its rail than a tenth of vdd")
+        elif not found[verdict]:
+            lines.append(f"{cell} lost a written value in the hold: QB went "
+                         f"{-found[f'{verdict}_mv']:.0f} mV further from its rail than a tenth of vdd")
+    return lines
 
 
 if __name__ == "__main__":
