@@ -3,14 +3,17 @@
 The deck runs the six candidate latches, sg13g2_dlhq_1 and sg13g2_dlhrq_1 side by side, each with
 its own input buffers, enable inverter and load. They are clocked through one lead-in cycle, the
 paper's five sequences and two cycles in which D changes while the latch is transparent, and then
-hold a 0 and a 1 with the enable low. ngspice prints edge delays and mean currents over fixed
-windows, and `measure` turns them into delays, powers, leakages and ratios to sg13g2_dlhq_1.
+hold a 0 and a 1 with the enable low. ngspice prints edge delays, mean currents over fixed
+windows and the output's worst level in each leakage window, and `measure` turns them into delays,
+powers, leakages and ratios to sg13g2_dlhq_1. A leakage counts only from a window in which the
+output stayed within QB_BAND of the supply of its rail, so a lost state gives no figure.
 """
 
 import sys
 
 from plexbit.log import MeasureError, post, read_log, report, supply
 from plexbit.stimulus import EDGE_NS, PERIOD_NS, SEQUENCES, data_pwl, enable_pulse, pwl
+from plexbit.survival import QB_BAND, level_margin
 
 CANDIDATES = ("tgff", "passff", "piff", "aeff", "lvff", "nedff")
 KIT = {"dlhq": "sg13g2_dlhq_1", "dlhrq": "sg13g2_dlhrq_1"}
@@ -98,9 +101,14 @@ def cell_lines(cell):
     return lines
 
 
+def output_high(cell, bit):
+    """Whether the cell's output rests high while it stores the bit; QB of a candidate is inverted."""
+    return bool(bit) != (cell in CANDIDATES)
+
+
 def output_edge(cell, bit):
-    """The edge of the cell's output as it takes the bit; QB of a candidate is inverted."""
-    return "rise" if bool(bit) != (cell in CANDIDATES) else "fall"
+    """The edge of the cell's output as it takes the bit."""
+    return "rise" if output_high(cell, bit) else "fall"
 
 
 def delay_line(name, trigger, edge, output, sense, td):
@@ -126,6 +134,8 @@ def measure_lines(cell):
         window = f"from={start:g}n to={end:g}n"
         lines.append(f".meas tran {cell}_icell_hold{stored} avg i(vcell_{cell}) {window}")
         lines.append(f".meas tran {cell}_pdpin_hold{stored} avg par('v({d})*i(vdpin_{cell})') {window}")
+        worst = "min" if output_high(cell, stored) else "max"
+        lines.append(f".meas tran {cell}_out_hold{stored} {worst} v({q}) {window}")
     return lines
 
 
@@ -145,6 +155,8 @@ def deck():
              "* load inverters sit on vload, which is not counted. Leakage is the power into the latch",
              "* and its E_B inverter alone, from vcell_CELL plus the power into the D pin through",
              "* vdpin_CELL, because a candidate's input gate leaks from D into its storage node.",
+             "* The output's level furthest from its rail in each leakage window shows whether the",
+             "* state was kept.",
              "*",
              f"* Cycle k starts at {START_NS:g} ns + k * {PERIOD_NS:g} ns with the enable's rising edge.",
              f"* Cycle 0 stores 0. Cycles {FIRST} to {TRANSPARENT - 1} run the sequences "
@@ -188,7 +200,7 @@ def names_of(cell):
              "e_to_q": [f"{cell}_eq_write{bit}" for _, bit in writes(SEQUENCES["nominal"], LEAD[-1])]}
     for name in SEQUENCES:
         names[f"power_{name}"] = [f"{cell}_i{supply}_{name}" for supply in SUPPLIES]
-    names["leakage"] = [f"{cell}_{kind}_hold{stored}" for stored in (0, 1) for kind in ("icell", "pdpin")]
+    names["leakage"] = [f"{cell}_{kind}_hold{stored}" for stored in (0, 1) for kind in ("icell", "pdpin", "out")]
     return names
 
 
@@ -211,13 +223,21 @@ def power_uw(values, cell, sequence):
     return power
 
 
-def leakage_nw(values, cell):
-    """The worse of the two holds' static power into the latch and its E_B inverter."""
-    holds = [-supply(values) * values[f"{cell}_icell_hold{stored}"] + values[f"{cell}_pdpin_hold{stored}"]
-             for stored in (0, 1)]
-    if max(holds) <= 0:
-        raise MeasureError(f"{cell} leaks {max(holds) * 1e9:.6g} nW, which is no power from its supplies")
-    return max(holds) * 1e9
+def held(values, cell, stored):
+    """Whether the output stayed within QB_BAND of the supply of its rail through the hold's window."""
+    vdd = supply(values)
+    return level_margin(values[f"{cell}_out_hold{stored}"], QB_BAND, output_high(cell, stored), vdd) > 0
+
+
+def hold_leakage_nw(values, cell):
+    """{stored bit: static power in nW into the latch and its E_B inverter} of the holds whose state
+    was kept. A lost state gives no figure, since the power then belongs to some other state."""
+    holds = {stored: (-supply(values) * values[f"{cell}_icell_hold{stored}"]
+                      + values[f"{cell}_pdpin_hold{stored}"]) * 1e9
+             for stored in (0, 1) if held(values, cell, stored)}
+    if holds and max(holds.values()) <= 0:
+        raise MeasureError(f"{cell} leaks {max(holds.values()):.6g} nW, which is no power from its supplies")
+    return holds
 
 
 def measure(text, cells=CELLS):
@@ -238,7 +258,11 @@ def measure(text, cells=CELLS):
                 figures[f"{cell}_{kind}_ps"] = delay
         for name in SEQUENCES:
             figures[f"{cell}_power_{name}_uw"] = power_uw(values, cell, name)
-        figures[f"{cell}_leakage_nw"] = leakage_nw(values, cell)
+        holds = hold_leakage_nw(values, cell)
+        for stored, power in holds.items():
+            figures[f"{cell}_leakage_hold{stored}_nw"] = power
+        if len(holds) == 2:
+            figures[f"{cell}_leakage_nw"] = max(holds.values())
     if REFERENCE not in cells:
         return figures
 
@@ -252,8 +276,9 @@ def measure(text, cells=CELLS):
                 figures[f"{cell}_delay_ratio"] = worse(cell) / worse(REFERENCE)
             figures[f"{cell}_power_ratio"] = (figures[f"{cell}_power_nominal_uw"]
                                               / figures[f"{REFERENCE}_power_nominal_uw"])
-            figures[f"{cell}_leakage_ratio"] = (figures[f"{cell}_leakage_nw"]
-                                                / figures[f"{REFERENCE}_leakage_nw"])
+            if f"{cell}_leakage_nw" in figures and f"{REFERENCE}_leakage_nw" in figures:
+                figures[f"{cell}_leakage_ratio"] = (figures[f"{cell}_leakage_nw"]
+                                                    / figures[f"{REFERENCE}_leakage_nw"])
     return figures
 
 
@@ -263,14 +288,36 @@ def unfollowed(figures, cells=CELLS):
             if f"{cell}_{kind}_ps" not in figures]
 
 
+def lost(figures, cells=CELLS):
+    """(cell, stored bit) of the holds whose state was not kept, so that they give no leakage."""
+    return [(cell, stored) for cell in cells for stored in (0, 1)
+            if f"{cell}_leakage_hold{stored}_nw" not in figures]
+
+
+def notes(figures, cells=CELLS):
+    """The lines that name each figure left out and say why."""
+    lines = [f"no {name}, because the output did not follow an edge within a period; its delay ratio "
+             "is left out too" for name in unfollowed(figures, cells)]
+    for cell, stored in lost(figures, cells):
+        lines.append(f"no {cell}_leakage_hold{stored}_nw, because the stored {stored} was lost: the output "
+                     "left a tenth of vdd from its rail in the leakage window")
+    for cell in dict.fromkeys(cell for cell, _ in lost(figures, cells)):
+        line = f"no {cell}_leakage_nw, because a stored state was lost"
+        if cell == REFERENCE:
+            line += "; every leakage ratio is left out too"
+        elif cell in CANDIDATES:
+            line += "; its leakage ratio is left out too"
+        lines.append(line)
+    return lines
+
+
 def main(argv=None):
     """Print the deck (argument deck), or the figures of a log: the one named, else
     $SIGNOFF_DIR/run.log. Exits 1 with no figure when the log cannot be read."""
     argv = sys.argv[1:] if argv is None else argv
     status, figures = post("sequences", measure, argv, deck)
-    for name in unfollowed(figures) if figures is not None else ():
-        print(f"sequences: no {name}, because the output did not follow an edge within a period; "
-              "its delay ratio is left out too", file=sys.stderr)
+    for line in notes(figures) if figures is not None else ():
+        print(f"sequences: {line}", file=sys.stderr)
     return status
 
 

@@ -13,6 +13,7 @@ import pytest
 from kitdeck import run_kit_deck
 from plexbit import sequences
 from plexbit.stimulus import PERIOD_NS, SEQUENCES
+from plexbit.survival import QB_BAND
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -23,6 +24,9 @@ C_OUT = 1e-12
 R_FAST, R_SLOW = 150.0, 300.0
 C_D = 50e-15
 R_LEAK = 100e6
+
+# by cell two delays, five powers, the leakage of each hold and the worse; by candidate three ratios
+FIGURES = 8 * 10 + 6 * 3
 
 PORTS = "D E E_B S QB VDD VSS"
 KIT_PORTS = {"dlhq": "Q D GATE VDD VSS", "dlhrq": "Q D GATE RESET_B VDD VSS"}
@@ -143,6 +147,15 @@ def test_a_cell_without_an_output_has_no_delay(logs):
     assert "passff_power_ratio" in figures
 
 
+def test_a_cell_that_loses_its_stored_0_has_no_leakage(logs):
+    """passff's stand-in holds QB low, so its stored 0 is lost and only the stored 1 gives a figure."""
+    figures = sequences.measure(logs["rise"])
+    assert sequences.lost(figures) == [("passff", 0)]
+    assert "passff_leakage_hold1_nw" in figures
+    assert not {"passff_leakage_hold0_nw", "passff_leakage_nw", "passff_leakage_ratio"} & set(figures)
+    assert "tgff_leakage_ratio" in figures
+
+
 # the committed deck
 
 def test_deck_is_current():
@@ -184,7 +197,7 @@ def raw(text, name):
 
 def test_reads_the_real_log(log):
     figures = sequences.measure(log)
-    assert len(figures) == 8 * 8 + 6 * 3
+    assert len(figures) == FIGURES
     assert figures["tgff_d_to_q_ps"] == pytest.approx(
         max(raw(log, "tgff_dq_rise"), raw(log, "tgff_dq_fall")) * 1e12)
     current = raw(log, "dlhq_ibuf_a1") + raw(log, "dlhq_icell_a1")
@@ -206,6 +219,55 @@ def test_worst_of_two_holds(log, stored0, stored1):
     text = edit(edit(log, "passff_icell_hold0", stored0), "passff_icell_hold1", stored1)
     text = edit(edit(text, "passff_pdpin_hold0", "0"), "passff_pdpin_hold1", "0")
     assert sequences.measure(text)["passff_leakage_nw"] == pytest.approx(0.24)
+
+
+def out_level(cell, stored, inside):
+    """The output's worst level in a hold's window, inside (in fractions of VDD) the edge of its band."""
+    if sequences.output_high(cell, stored):
+        return f"{VDD * (1 - QB_BAND + inside):.6e}"
+    return f"{VDD * (QB_BAND - inside):.6e}"
+
+
+# the output of a candidate (QB) and of a kit latch (Q) at its band's edge in each hold
+@pytest.mark.parametrize("cell", ["nedff", "dlhrq"])
+@pytest.mark.parametrize("stored", [0, 1])
+@pytest.mark.parametrize("inside, kept", [(0.002, True), (-0.002, False)])
+def test_leakage_state_against_the_band(log, cell, stored, inside, kept):
+    figures = sequences.measure(edit(log, f"{cell}_out_hold{stored}", out_level(cell, stored, inside)))
+    assert (f"{cell}_leakage_hold{stored}_nw" in figures) == kept
+    assert (f"{cell}_leakage_nw" in figures) == kept
+    assert f"{cell}_leakage_hold{1 - stored}_nw" in figures
+    assert sequences.lost(figures) == ([] if kept else [(cell, stored)])
+
+
+def test_lost_state_gives_no_small_figure(log):
+    """A stored 0 of piff that has risen to 0.6 V: QB sits near mid-rail and the power of the window
+    is small, but belongs to no stored state."""
+    text = edit(edit(log, "piff_out_hold0", "0.61"), "piff_icell_hold0", "-1.0e-12")
+    figures = sequences.measure(text)
+    assert sequences.lost(figures) == [("piff", 0)]
+    assert not {"piff_leakage_hold0_nw", "piff_leakage_nw", "piff_leakage_ratio"} & set(figures)
+    assert figures["piff_leakage_hold1_nw"] > 0 and figures["piff_power_ratio"] > 0
+    assert "nedff_leakage_ratio" in figures
+
+
+def test_lost_reference_state_leaves_out_every_leakage_ratio(log):
+    figures = sequences.measure(edit(log, "dlhq_out_hold1", "0.3"))
+    assert sequences.lost(figures) == [("dlhq", 1)]
+    assert not [name for name in figures if name.endswith("_leakage_ratio")]
+    assert "tgff_leakage_nw" in figures
+    assert sequences.notes(figures) == [
+        "no dlhq_leakage_hold1_nw, because the stored 1 was lost: the output left a tenth of vdd from its rail "
+        "in the leakage window",
+        "no dlhq_leakage_nw, because a stored state was lost; every leakage ratio is left out too"]
+
+
+@pytest.mark.parametrize("cell", ["aeff", "dlhq"])
+def test_both_states_lost_give_no_leakage(log, cell):
+    text = edit(edit(log, f"{cell}_out_hold0", "0.6"), f"{cell}_out_hold1", "0.6")
+    figures = sequences.measure(text)
+    assert sequences.lost(figures) == [(cell, 0), (cell, 1)]
+    assert not [name for name in figures if name.startswith(f"{cell}_leakage")]
 
 
 def printed(text):
@@ -241,7 +303,7 @@ def test_leakage_ratio_just_past_one(log, scale, over):
 
 BROKEN = ["empty", "no measures", "one missing", "cut short", "garbled number", "not a number",
           "printed twice", "failed measure", "delay without trigger", "ngspice error", "negative delay",
-          "no leakage", "no supply"]
+          "no leakage", "no supply", "no output level", "output level not a number"]
 
 
 def broken(log, case):
@@ -274,6 +336,10 @@ def broken(log, case):
         for stored in (0, 1):
             log = edit(edit(log, f"tgff_icell_hold{stored}", "1e-12"), f"tgff_pdpin_hold{stored}", "0")
         return log
+    if case == "no output level":
+        return "\n".join(line for line in lines if not line.startswith("nedff_out_hold1 "))
+    if case == "output level not a number":
+        return edit(log, "dlhq_out_hold0", "-nan")
     return edit(log, "supply_v", "0")
 
 
@@ -325,7 +391,7 @@ def test_post_prints_every_figure(tmp_path, log):
     done = post(tmp_path, log)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.strip().split("\n")
-    assert len(lines) == 8 * 8 + 6 * 3
+    assert len(lines) == FIGURES
     assert all(re.fullmatch(r"\w+ = [-+0-9.e]+", line) for line in lines)
 
 
@@ -333,7 +399,19 @@ def test_post_says_which_delay_it_leaves_out(tmp_path, log):
     done = post(tmp_path, without_target(log, "nedff_eq_write0"))
     assert done.returncode == 0, done.stderr
     assert "nedff_e_to_q_ps" not in done.stdout and "nedff_power_ratio" in done.stdout
-    assert "no nedff_e_to_q_ps" in done.stderr
+    assert done.stderr == ("sequences: no nedff_e_to_q_ps, because the output did not follow an edge within "
+                           "a period; its delay ratio is left out too\n")
+
+
+def test_post_says_which_leakage_it_leaves_out(tmp_path, log):
+    done = post(tmp_path, edit(log, "piff_out_hold0", "0.61"))
+    assert done.returncode == 0, done.stderr
+    assert "piff_leakage_hold1_nw" in done.stdout
+    assert "piff_leakage_nw" not in done.stdout and "piff_leakage_ratio" not in done.stdout
+    assert done.stderr.splitlines() == [
+        "sequences: no piff_leakage_hold0_nw, because the stored 0 was lost: the output left a tenth of vdd "
+        "from its rail in the leakage window",
+        "sequences: no piff_leakage_nw, because a stored state was lost; its leakage ratio is left out too"]
 
 
 @pytest.mark.parametrize("text", [None, "", "tgff_dq_rise = 6.7e-11\n"])
