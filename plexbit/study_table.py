@@ -22,23 +22,36 @@ MISMATCH_CORNERS = ("tt", "ss")
 SAMPLES = 50
 KIT = {"dlhq": "sg13g2_dlhq_1", "dlhrq": "sg13g2_dlhrq_1"}
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
-# the sequences post names each delay that it leaves out, and nothing else may stand in a post.log
-LEFT_OUT = re.compile(r"^sequences: no \w+, because ")
+# Beside the figures, a post.log holds only the posts' notes: the sequences post names each delay
+# or leakage that it leaves out, and the survival post each lost write or hold.
+LEFT_OUT = re.compile(r"^sequences: no (\w+), because ")
+LOST = re.compile(r"^survival: \w+ (did not write its values|lost a written value in the hold): ")
 
 
 class TableError(ValueError):
     pass
 
 
+class Figures(dict):
+    """{name: value} of one post.log, and the names that its notes say were left out."""
+
+    def __init__(self):
+        super().__init__()
+        self.left_out = set()
+
+
 def read_post(path):
-    """{name: value} of one post.log; every line must be a figure."""
+    """The Figures of one post.log; every line must be a figure or a note."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path} is missing, so that run left no figures")
-    found = {}
+    found = Figures()
     for number, line in enumerate(path.read_text().splitlines(), 1):
         line = line.strip()
-        if not line or LEFT_OUT.match(line):
+        if not line or LOST.match(line):
+            continue
+        if left_out := LEFT_OUT.match(line):
+            found.left_out.add(left_out.group(1))
             continue
         match = FIGURE.match(line)
         if not match:
@@ -92,15 +105,15 @@ def survival_rows(data, study_dir="study"):
             figures = data["survival"][corner]
             where = f"survival at {corner}"
             stores.append(int(need(figures, f"{cell}_stores", where)))
-            retains.append(int(need(figures, f"{cell}_retains", where)))
+            retains.append(_retains(figures, cell, where))
             margins.append(need(figures, f"{cell}_hold_snm_mv", where))
-            ok &= stores[-1] == 1 and retains[-1] == 1 and margins[-1] >= SNM_LIMIT_MV
+            ok &= stores[-1] == 1 and retains[-1] == "yes" and margins[-1] >= SNM_LIMIT_MV
         for corner in MISMATCH_CORNERS:
             count = sum(int(need(sample, f"{cell}_holds_both", f"a {corner} mismatch sample"))
                         for sample in data["mismatch"][corner])
             held.append(count)
             ok &= count == SAMPLES
-        rows.append([cell, str(devices), str(sites), f"{area:.2f}", _flags(stores), _flags(retains),
+        rows.append([cell, str(devices), str(sites), f"{area:.2f}", _flags(stores), " / ".join(retains),
                      " / ".join(f"{m:.0f}" for m in margins), " / ".join(map(str, held)),
                      "yes" if ok else "no"])
     for short, name in KIT.items():
@@ -116,9 +129,9 @@ def sequence_rows(data, corner="tt"):
     where = f"sequences at {corner}"
     for cell in CANDIDATES + tuple(KIT):
         row = [cell if cell in CANDIDATES else KIT[cell]]
-        row += [_delay(figures, f"{cell}_d_to_q_ps"), _delay(figures, f"{cell}_e_to_q_ps")]
+        row += [_delay(figures, f"{cell}_d_to_q_ps", where), _delay(figures, f"{cell}_e_to_q_ps", where)]
         row += [f"{need(figures, f'{cell}_power_{s}_uw', where):.2f}" for s in SEQUENCES]
-        row.append(f"{need(figures, f'{cell}_leakage_nw', where):.3g}")
+        row.append(_leakage(figures, f"{cell}_leakage_nw", where))
         rows.append(row)
     return rows
 
@@ -128,16 +141,28 @@ def corner_rows(data):
     for cell in CANDIDATES + tuple(KIT):
         row = [cell if cell in CANDIDATES else KIT[cell]]
         for corner in ("ss", "ff"):
-            figures = data["sequences"][corner]
-            row += [_delay(figures, f"{cell}_d_to_q_ps"), _delay(figures, f"{cell}_e_to_q_ps"),
-                    f"{need(figures, f'{cell}_leakage_nw', f'sequences at {corner}'):.3g}"]
+            figures, where = data["sequences"][corner], f"sequences at {corner}"
+            row += [_delay(figures, f"{cell}_d_to_q_ps", where), _delay(figures, f"{cell}_e_to_q_ps", where),
+                    _leakage(figures, f"{cell}_leakage_nw", where)]
         rows.append(row)
     return rows
 
 
-def _delay(figures, name):
+def _delay(figures, name, where):
     # a latch whose output did not follow D before the enable closed has no delay figure
-    return f"{figures[name]:.0f}" if name in figures else "none"
+    return "none" if name in figures.left_out else f"{need(figures, name, where):.0f}"
+
+
+def _leakage(figures, name, where):
+    # a latch that lost a stored state in its leakage window has no leakage figure
+    return "lost" if name in figures.left_out else f"{need(figures, name, where):.3g}"
+
+
+def _retains(figures, cell, where):
+    """yes, or which of the write and the hold was lost."""
+    if not need(figures, f"{cell}_writes", where):
+        return "lost write"
+    return "yes" if need(figures, f"{cell}_retains", where) else "lost hold"
 
 
 def _flags(values):

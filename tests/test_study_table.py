@@ -23,7 +23,8 @@ def fake_run(tmp_path, margin=300.0, lost=0, samples=50):
     for corner in study_table.CORNERS:
         survival = {}
         for cell in CANDIDATES:
-            survival.update({f"{cell}_stores": 1, f"{cell}_retains": 1, f"{cell}_hold_snm_mv": 400.0})
+            survival.update({f"{cell}_stores": 1, f"{cell}_writes": 1, f"{cell}_retains": 1,
+                             f"{cell}_hold_snm_mv": 400.0})
         survival["tgff_hold_snm_mv"] = margin
         write(spec / "survival" / corner, survival)
         sequences = {}
@@ -88,9 +89,61 @@ def test_left_out_delay_is_shown_as_none(tmp_path):
     assert next(row for row in rows if row[0] == "lvff")[1] == "none"
 
 
+def note(run, bench, corner, name, line):
+    """Take the figure name out of a post.log and add the post's note in its place."""
+    log = run / "spec" / bench / corner / "post.log"
+    kept = [kept for kept in log.read_text().splitlines() if not kept.startswith(f"{name} ")]
+    log.write_text("\n".join(kept + [line]) + "\n")
+
+
+@pytest.mark.parametrize("corner, column", [("tt", -1), ("ss", 3), ("ff", 6)])
+def test_lost_leakage_is_shown_as_lost(tmp_path, corner, column):
+    run = fake_run(tmp_path)
+    note(run, "sequences", corner, "piff_leakage_nw",
+         "sequences: no piff_leakage_nw, because a stored state was lost; its leakage ratio is left out too")
+    data = study_table.load(run)
+    rows = study_table.sequence_rows(data) if corner == "tt" else study_table.corner_rows(data)
+    assert next(row for row in rows if row[0] == "piff")[column] == "lost"
+    assert next(row for row in rows if row[0] == "tgff")[column] == "0.2"
+
+
+@pytest.mark.parametrize("name", ["nedff_leakage_nw", "nedff_d_to_q_ps"])
+def test_figure_missing_without_a_note_fails(tmp_path, name):
+    run = fake_run(tmp_path)
+    note(run, "sequences", "ss", name, "sequences: no nedff_power_a0_uw, because it was not measured")
+    with pytest.raises(study_table.TableError, match=f"has no figure {name}"):
+        study_table.corner_rows(study_table.load(run))
+
+
+@pytest.mark.parametrize("writes, retains, shown, survives_too", [
+    (1, 1, "yes", "yes"), (1, 0, "lost hold", "no"), (0, 0, "lost write", "no")])
+def test_lost_write_and_lost_hold_are_told_apart(tmp_path, writes, retains, shown, survives_too):
+    run = fake_run(tmp_path)
+    log = run / "spec" / "survival" / "ss" / "post.log"
+    text = log.read_text().replace("aeff_writes = 1", f"aeff_writes = {writes}")
+    text = text.replace("aeff_retains = 1", f"aeff_retains = {retains}")
+    if shown != "yes":
+        what = "did not write its values" if shown == "lost write" else "lost a written value in the hold"
+        text += f"survival: aeff {what}: QB went 40 mV further from its rail than a tenth of vdd\n"
+    log.write_text(text)
+    row = next(row for row in study_table.survival_rows(study_table.load(run), ROOT / "study") if row[0] == "aeff")
+    assert row[5] == f"yes / {shown} / yes"
+    assert row[-1] == survives_too
+
+
+@pytest.mark.parametrize("line", ["survival: /run/survival_hold.txt: no such file, so the deck did not write it",
+                                  "sequences: /run/run.log does not exist"])
+def test_post_error_in_a_post_log_fails(tmp_path, line):
+    run = fake_run(tmp_path)
+    with open(run / "spec" / "survival" / "tt" / "post.log", "a") as log:
+        log.write(line + "\n")
+    with pytest.raises(study_table.TableError, match="cannot read"):
+        study_table.load(run)
+
+
 def test_missing_figure_fails(tmp_path):
     run = fake_run(tmp_path)
-    write(run / "spec" / "survival" / "ff", {"tgff_stores": 1})
+    write(run / "spec" / "survival" / "ff", {"tgff_stores": 1, "tgff_writes": 1})
     with pytest.raises(study_table.TableError, match="has no figure tgff_retains"):
         study_table.survival_rows(study_table.load(run), ROOT / "study")
 
