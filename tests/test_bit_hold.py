@@ -148,6 +148,24 @@ def test_kick_after_a_d_edge(tmp_path, node, kept):
     assert found["holds_both"] == kept
 
 
+def test_settled_reads_come_before_each_d_edge():
+    """Every read of ns but the last lies in the low phase just before a D edge of the toggling,
+    after the previous edge's kick has settled."""
+    reads = bit_hold.settled_ns()
+    edges = [toggle_ns() + k * PERIOD_NS for k in range(survival.TOGGLE_CYCLES)]
+    assert len(reads) == len(edges) + 1 and reads[-1] == hold_end_ns()
+    for read, edge in zip(reads, edges):
+        assert edge - PERIOD_NS / 4 < read < edge
+
+
+@pytest.mark.parametrize("value", STORED)
+def test_large_kick_on_ns_still_holds(tmp_path, value):
+    """A kick of 0.12 vdd, as a D edge couples onto ns, that has settled by the next read."""
+    level = 0.12 if value == 0 else 1 - 0.12
+    found = bit_hold.figures(run_folder(tmp_path, kick=(value, "ns", level)))
+    assert found["holds_both"] == 1
+
+
 def test_drift_beyond_the_rail_is_kept(tmp_path):
     found = bit_hold.figures(run_folder(tmp_path, drift=(0, "ns", -0.2)))
     assert found["holds_both"] == 1

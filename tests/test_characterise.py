@@ -610,6 +610,43 @@ def test_libraries_are_named_by_corner(libraries):
         assert sorted(text(cell.args[0]) for cell in library.get_groups("cell")) == ["px_rdrv_1", "px_wld_2"]
 
 
+SLEW_THRESHOLDS = {"slew_lower_threshold_pct_fall": 20, "slew_lower_threshold_pct_rise": 20,
+                   "slew_upper_threshold_pct_fall": 80, "slew_upper_threshold_pct_rise": 80}
+
+
+def check_slew_thresholds(lib):
+    """Each of the four slew thresholds is given once in the Liberty text, at its value."""
+    found = {name: [float(value) for value in re.findall(rf"(?m)^\s*{name}\s*:\s*([^;\s]*)\s*;", lib)]
+             for name in SLEW_THRESHOLDS}
+    assert found == {name: [value] for name, value in SLEW_THRESHOLDS.items()}
+
+
+def test_slew_thresholds_are_written_once(libraries):
+    _, texts = libraries
+    for lib in texts.values():
+        check_slew_thresholds(lib)
+
+
+@pytest.mark.parametrize("name", ["plexbit_tt_1p20V_25C.lib", "plexbit_ss_1p08V_125C.lib"])
+def test_committed_slew_thresholds(name):
+    check_slew_thresholds((REPO / "lib" / name).read_text())
+
+
+@pytest.mark.parametrize("change", [
+    lambda lib: lib.replace("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 50;"),
+    lambda lib: lib.replace("slew_lower_threshold_pct_fall : 20;\n", ""),
+    lambda lib: lib.replace("slew_lower_threshold_pct_rise : 20;", "slew_lower_threshold_pct_rise : 20;\n"
+                            "  slew_lower_threshold_pct_rise : 20;"),
+    lambda lib: lib.replace("slew_upper_threshold_pct_fall : 80;", "slew_upper_threshold_pct_fall : 8O;"),
+])
+def test_slew_thresholds_read_a_wrong_library_as_wrong(change):
+    lib = (REPO / "lib" / "plexbit_tt_1p20V_25C.lib").read_text()
+    changed = change(lib)
+    assert changed != lib
+    with pytest.raises((AssertionError, ValueError)):
+        check_slew_thresholds(changed)
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_wordline_driver_in_liberty(libraries, corner):
     results, texts = libraries

@@ -270,6 +270,13 @@ def test_both_states_lost_give_no_leakage(log, cell):
     assert not [name for name in figures if name.startswith(f"{cell}_leakage")]
 
 
+@pytest.mark.parametrize("sequence", ["a05", "nominal"])
+def test_zero_power_raises(log, sequence):
+    text = edit(edit(log, f"nedff_ibuf_{sequence}", "0"), f"nedff_icell_{sequence}", "0")
+    with pytest.raises(sequences.MeasureError, match="no power"):
+        sequences.measure(text)
+
+
 def printed(text):
     return dict(re.findall(r"(?m)^(\w+) = (\S+)$", sequences.report(sequences.measure(text))))
 
@@ -374,6 +381,24 @@ def test_unfollowed_reference_leaves_out_every_delay_ratio(log):
     assert len([name for name in figures if name.endswith("_power_ratio")]) == 6
 
 
+def printed_failed(log, name):
+    """The log when ngspice prints the named delay as failed after its two error lines."""
+    return without_target(log, name) + f"{name}               =  failed\n"
+
+
+def test_delay_printed_as_failed_is_left_out(log):
+    figures = sequences.measure(printed_failed(log, "lvff_dq_fall"))
+    assert sequences.unfollowed(figures) == ["lvff_d_to_q_ps"]
+    assert "lvff_delay_ratio" not in figures
+    assert "lvff_e_to_q_ps" in figures and "tgff_delay_ratio" in figures
+
+
+def test_failed_power_raises(log):
+    text = "\n".join(line for line in log.split("\n") if not line.startswith("piff_icell_a05 "))
+    with pytest.raises(sequences.MeasureError, match="piff_icell_a05"):
+        sequences.measure(text + "\npiff_icell_a05 = failed\n")
+
+
 def test_delay_of_one_period_is_kept(log):
     text = edit(log, "lvff_dq_rise", f"{PERIOD_NS * 0.999e-9:.6e}")
     assert sequences.measure(text)["lvff_d_to_q_ps"] == pytest.approx(PERIOD_NS * 999)
@@ -395,8 +420,9 @@ def test_post_prints_every_figure(tmp_path, log):
     assert all(re.fullmatch(r"\w+ = [-+0-9.e]+", line) for line in lines)
 
 
-def test_post_says_which_delay_it_leaves_out(tmp_path, log):
-    done = post(tmp_path, without_target(log, "nedff_eq_write0"))
+@pytest.mark.parametrize("text", [without_target, printed_failed])
+def test_post_says_which_delay_it_leaves_out(tmp_path, log, text):
+    done = post(tmp_path, text(log, "nedff_eq_write0"))
     assert done.returncode == 0, done.stderr
     assert "nedff_e_to_q_ps" not in done.stdout and "nedff_power_ratio" in done.stdout
     assert done.stderr == ("sequences: no nedff_e_to_q_ps, because the output did not follow an edge within "

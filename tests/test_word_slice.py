@@ -410,6 +410,7 @@ BROKEN = {
     "output before its cause": lambda log: edit(log, "t_px1_d0", "-2.0e-11"),
     "followed after the latch closed": lambda log: edit(log, "t_dlhq2_d1", "7.0e-10"),
     "no energy": lambda log: edit_all(log, r"q_px_\w+", "1.0e-13"),
+    "zero energy": lambda log: edit_all(log, r"q_px_\w+", "0"),
     "no leakage": lambda log: edit_all(edit_all(log, r"i_dlhq_cell_\w+", "1.0e-12"), r"p_dlhq_dpins_\w+", "0"),
     "a bit lost its value": lambda log: edit(log, "o_px_s1d0", "1.5e-01"),
     "no supply": lambda log: edit(log, "supply_v", "0"),
