@@ -5,10 +5,15 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from plexbit.log import ERROR
+
 
 def run_kit_deck(folder, title, cells, body, vdd, options=""):
     """The log of one ngspice run at tt and 25 C in folder. The cells come before the kit's
-    standard cells, because ngspice keeps a subcircuit's first definition."""
+    standard cells, because ngspice keeps a subcircuit's first definition.
+
+    ngspice exits 0 after many errors, so any error line fails the run as well. A failed measure
+    is left to the log's reader, which knows the delays that may fail."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
@@ -29,4 +34,6 @@ def run_kit_deck(folder, title, cells, body, vdd, options=""):
     run = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=env, stdout=subprocess.PIPE,
                          stderr=subprocess.STDOUT, text=True, timeout=300)
     assert run.returncode == 0, run.stdout[-3000:]
+    error = ERROR.search(run.stdout)
+    assert not error, f"ngspice: {error[0].strip()}\n{run.stdout[-3000:]}"
     return run.stdout
