@@ -106,11 +106,16 @@ run's data back (``plexbit/survival.py``, ``plexbit/sequences.py``).
    * - Bench
      - What it measures
    * - survival
-     - At tt, ss and ff. The stores test runs the paper's five sequences (section Simulation,
-       400 MHz) and reads QB at the end of each low phase against !D at vdd/2. The retention test
-       writes a 0 and a 1, each over its opposite, keeps them for 10 µs with E low and D at the
-       opposite level and then through 16 cycles of D toggling (one D edge a cycle), and reads S
-       and QB at vdd/2 at the end. The hold margin is the butterfly of QB = F(S) (S forced)
+     - At tt, ss and ff. A stored level is judged on QB, which must lie within a tenth of vdd
+       of its rail. S is reported but not judged, because a single-device feedback (nedff, lvff)
+       leaves it a threshold off its rail by design. The stores test runs the paper's five
+       sequences (section Simulation, 400 MHz) and reads QB at the end of each low phase. The
+       retention test writes a 0 and a 1, each over its opposite, and reads QB after each write.
+       It then keeps them for 10 µs with E low and D at the opposite level and through 16 cycles
+       of D toggling (one D edge a cycle), and reads QB at every time point of that hold. A
+       latch retains when both writes and the whole hold pass. The figure NAME_writes and the
+       post's note tell a lost write from a lost hold, and S is printed after the write and at
+       the end of the hold. The hold margin is the butterfly of QB = F(S) (S forced)
        against S = G(QB) (QB forced) with E low, the lobe of a stored 0 taken at D = 1 and that
        of a stored 1 at D = 0. It is the side of the largest square in the smaller lobe, and a
        missing lobe is printed negative. The survivor count takes the candidates that store,
@@ -126,7 +131,11 @@ run's data back (``plexbit/survival.py``, ``plexbit/sequences.py``).
        16 cycles of each sequence, from the supply of the two input buffers and that of the
        latch with its E_B inverter (the load inverter has a supply of its own). Leakage over the
        last 100 ns of a 10 µs hold (as long as the retention test) with E low and D opposite,
-       the worse of a stored 0 and a 1, from the latch, its E_B inverter and the D pin.
+       the worse of a stored 0 and a 1, from the latch, its E_B inverter and the D pin. A
+       window counts only when the output stayed within a tenth of vdd of its rail all through
+       it. A window whose state was lost gives no figure but a note, so the cell keeps a
+       leakage figure only for the state it held and has no worse-of-two figure or leakage
+       ratio. The current of a lost state belongs to no stored value.
 
 Checks of the figures
 ---------------------
@@ -158,12 +167,15 @@ Each kind of figure was held once to a second method (``tests/test_survival.py``
      - within 0.01 %
 
 The retention check was also given latches with their keeper removed
-(``tests/cases/survival_dynamic_latch.spice`` and ``survival_dynamic_pass_latch.spice``). The
-pass-device latch without feedback loses its stored 1 at ss, as it must. Three cases are kept as
-listed misses, because the check reads S and QB only at vdd/2. The transmission-gate latch without
-feedback passes at ss, where its stored 0 settles at its leakage balance of about 0.52 V, 16 mV
-short of vdd/2. At tt neither dynamic latch loses its value within 10 µs, because a node drifts
-only about 0.12 V in that time at 25 C.
+(``tests/cases/survival_dynamic_latch.spice`` and ``survival_dynamic_pass_latch.spice``), on
+their schematics. The transmission-gate latch without feedback writes both values, but at ss its
+stored 0 settles near 0.52 V and QB sags to 0.93 V, 49 mV below the band at its rail, so it loses
+the hold. Under the earlier test at vdd/2 it passed, 16 mV on the right side. The pass-device
+latch without feedback writes a 1 only to VDD less a threshold, so QB ends the write 57 mV
+outside its band at tt and 386 mV outside at ss, and it fails on the write. One case stays a
+listed miss. At tt the transmission-gate latch without feedback keeps its value for 10 µs,
+because its stored 0 drifts only to about 0.12 V at 25 C and QB stays within a few mV of its
+rail.
 
 Results
 =======
