@@ -12,7 +12,7 @@
 * and its E_B inverter alone, from vcell_CELL plus the power into the D pin through
 * vdpin_CELL, because a candidate's input gate leaks from D into its storage node.
 * The output's level furthest from its rail in each leakage window shows whether the
-* state was kept.
+* state was kept, and a candidate's average S in the window is reported.
 *
 * Cycle k starts at 2.5 ns + k * 2.5 ns with the enable's rising edge.
 * Cycle 0 stores 0. Cycles 1 to 80 run the sequences nominal, a0, a018, a05, a1,
@@ -133,9 +133,11 @@ xload_dlhrq y_dlhrq q_dlhrq pload 0 sg13g2_inv_1
 .meas tran tgff_icell_hold0 avg i(vcell_tgff) from=10110n to=10210n
 .meas tran tgff_pdpin_hold0 avg par('v(d_tgff)*i(vdpin_tgff)') from=10110n to=10210n
 .meas tran tgff_out_hold0 min v(q_tgff) from=10110n to=10210n
+.meas tran tgff_s_hold0 avg v(s_tgff) from=10110n to=10210n
 .meas tran tgff_icell_hold1 avg i(vcell_tgff) from=20112.5n to=20212.5n
 .meas tran tgff_pdpin_hold1 avg par('v(d_tgff)*i(vdpin_tgff)') from=20112.5n to=20212.5n
 .meas tran tgff_out_hold1 max v(q_tgff) from=20112.5n to=20212.5n
+.meas tran tgff_s_hold1 avg v(s_tgff) from=20112.5n to=20212.5n
 * passff
 .meas tran passff_dq_rise trig v(d_passff) val={vdd/2} td=205.625n rise=1 targ v(q_passff) val={vdd/2} td=205.625n fall=1
 .meas tran passff_dq_fall trig v(d_passff) val={vdd/2} td=208.125n fall=1 targ v(q_passff) val={vdd/2} td=208.125n rise=1
@@ -154,9 +156,11 @@ xload_dlhrq y_dlhrq q_dlhrq pload 0 sg13g2_inv_1
 .meas tran passff_icell_hold0 avg i(vcell_passff) from=10110n to=10210n
 .meas tran passff_pdpin_hold0 avg par('v(d_passff)*i(vdpin_passff)') from=10110n to=10210n
 .meas tran passff_out_hold0 min v(q_passff) from=10110n to=10210n
+.meas tran passff_s_hold0 avg v(s_passff) from=10110n to=10210n
 .meas tran passff_icell_hold1 avg i(vcell_passff) from=20112.5n to=20212.5n
 .meas tran passff_pdpin_hold1 avg par('v(d_passff)*i(vdpin_passff)') from=20112.5n to=20212.5n
 .meas tran passff_out_hold1 max v(q_passff) from=20112.5n to=20212.5n
+.meas tran passff_s_hold1 avg v(s_passff) from=20112.5n to=20212.5n
 * piff
 .meas tran piff_dq_rise trig v(d_piff) val={vdd/2} td=205.625n rise=1 targ v(q_piff) val={vdd/2} td=205.625n fall=1
 .meas tran piff_dq_fall trig v(d_piff) val={vdd/2} td=208.125n fall=1 targ v(q_piff) val={vdd/2} td=208.125n rise=1
@@ -175,9 +179,11 @@ xload_dlhrq y_dlhrq q_dlhrq pload 0 sg13g2_inv_1
 .meas tran piff_icell_hold0 avg i(vcell_piff) from=10110n to=10210n
 .meas tran piff_pdpin_hold0 avg par('v(d_piff)*i(vdpin_piff)') from=10110n to=10210n
 .meas tran piff_out_hold0 min v(q_piff) from=10110n to=10210n
+.meas tran piff_s_hold0 avg v(s_piff) from=10110n to=10210n
 .meas tran piff_icell_hold1 avg i(vcell_piff) from=20112.5n to=20212.5n
 .meas tran piff_pdpin_hold1 avg par('v(d_piff)*i(vdpin_piff)') from=20112.5n to=20212.5n
 .meas tran piff_out_hold1 max v(q_piff) from=20112.5n to=20212.5n
+.meas tran piff_s_hold1 avg v(s_piff) from=20112.5n to=20212.5n
 * aeff
 .meas tran aeff_dq_rise trig v(d_aeff) val={vdd/2} td=205.625n rise=1 targ v(q_aeff) val={vdd/2} td=205.625n fall=1
 .meas tran aeff_dq_fall trig v(d_aeff) val={vdd/2} td=208.125n fall=1 targ v(q_aeff) val={vdd/2} td=208.125n rise=1
@@ -196,9 +202,11 @@ xload_dlhrq y_dlhrq q_dlhrq pload 0 sg13g2_inv_1
 .meas tran aeff_icell_hold0 avg i(vcell_aeff) from=10110n to=10210n
 .meas tran aeff_pdpin_hold0 avg par('v(d_aeff)*i(vdpin_aeff)') from=10110n to=10210n
 .meas tran aeff_out_hold0 min v(q_aeff) from=10110n to=10210n
+.meas tran aeff_s_hold0 avg v(s_aeff) from=10110n to=10210n
 .meas tran aeff_icell_hold1 avg i(vcell_aeff) from=20112.5n to=20212.5n
 .meas tran aeff_pdpin_hold1 avg par('v(d_aeff)*i(vdpin_aeff)') from=20112.5n to=20212.5n
 .meas tran aeff_out_hold1 max v(q_aeff) from=20112.5n to=20212.5n
+.meas tran aeff_s_hold1 avg v(s_aeff) from=20112.5n to=20212.5n
 * lvff
 .meas tran lvff_dq_rise trig v(d_lvff) val={vdd/2} td=205.625n rise=1 targ v(q_lvff) val={vdd/2} td=205.625n fall=1
 .meas tran lvff_dq_fall trig v(d_lvff) val={vdd/2} td=208.125n fall=1 targ v(q_lvff) val={vdd/2} td=208.125n rise=1
@@ -217,9 +225,11 @@ xload_dlhrq y_dlhrq q_dlhrq pload 0 sg13g2_inv_1
 .meas tran lvff_icell_hold0 avg i(vcell_lvff) from=10110n to=10210n
 .meas tran lvff_pdpin_hold0 avg par('v(d_lvff)*i(vdpin_lvff)') from=10110n to=10210n
 .meas tran lvff_out_hold0 min v(q_lvff) from=10110n to=10210n
+.meas tran lvff_s_hold0 avg v(s_lvff) from=10110n to=10210n
 .meas tran lvff_icell_hold1 avg i(vcell_lvff) from=20112.5n to=20212.5n
 .meas tran lvff_pdpin_hold1 avg par('v(d_lvff)*i(vdpin_lvff)') from=20112.5n to=20212.5n
 .meas tran lvff_out_hold1 max v(q_lvff) from=20112.5n to=20212.5n
+.meas tran lvff_s_hold1 avg v(s_lvff) from=20112.5n to=20212.5n
 * nedff
 .meas tran nedff_dq_rise trig v(d_nedff) val={vdd/2} td=205.625n rise=1 targ v(q_nedff) val={vdd/2} td=205.625n fall=1
 .meas tran nedff_dq_fall trig v(d_nedff) val={vdd/2} td=208.125n fall=1 targ v(q_nedff) val={vdd/2} td=208.125n rise=1
@@ -238,9 +248,11 @@ xload_dlhrq y_dlhrq q_dlhrq pload 0 sg13g2_inv_1
 .meas tran nedff_icell_hold0 avg i(vcell_nedff) from=10110n to=10210n
 .meas tran nedff_pdpin_hold0 avg par('v(d_nedff)*i(vdpin_nedff)') from=10110n to=10210n
 .meas tran nedff_out_hold0 min v(q_nedff) from=10110n to=10210n
+.meas tran nedff_s_hold0 avg v(s_nedff) from=10110n to=10210n
 .meas tran nedff_icell_hold1 avg i(vcell_nedff) from=20112.5n to=20212.5n
 .meas tran nedff_pdpin_hold1 avg par('v(d_nedff)*i(vdpin_nedff)') from=20112.5n to=20212.5n
 .meas tran nedff_out_hold1 max v(q_nedff) from=20112.5n to=20212.5n
+.meas tran nedff_s_hold1 avg v(s_nedff) from=20112.5n to=20212.5n
 * dlhq
 .meas tran dlhq_dq_rise trig v(d_dlhq) val={vdd/2} td=205.625n rise=1 targ v(q_dlhq) val={vdd/2} td=205.625n rise=1
 .meas tran dlhq_dq_fall trig v(d_dlhq) val={vdd/2} td=208.125n fall=1 targ v(q_dlhq) val={vdd/2} td=208.125n fall=1

@@ -136,6 +136,8 @@ def measure_lines(cell):
         lines.append(f".meas tran {cell}_pdpin_hold{stored} avg par('v({d})*i(vdpin_{cell})') {window}")
         worst = "min" if output_high(cell, stored) else "max"
         lines.append(f".meas tran {cell}_out_hold{stored} {worst} v({q}) {window}")
+        if cell in CANDIDATES:
+            lines.append(f".meas tran {cell}_s_hold{stored} avg v(s_{cell}) {window}")
     return lines
 
 
@@ -156,7 +158,7 @@ def deck():
              "* and its E_B inverter alone, from vcell_CELL plus the power into the D pin through",
              "* vdpin_CELL, because a candidate's input gate leaks from D into its storage node.",
              "* The output's level furthest from its rail in each leakage window shows whether the",
-             "* state was kept.",
+             "* state was kept, and a candidate's average S in the window is reported.",
              "*",
              f"* Cycle k starts at {START_NS:g} ns + k * {PERIOD_NS:g} ns with the enable's rising edge.",
              f"* Cycle 0 stores 0. Cycles {FIRST} to {TRANSPARENT - 1} run the sequences "
@@ -201,6 +203,8 @@ def names_of(cell):
     for name in SEQUENCES:
         names[f"power_{name}"] = [f"{cell}_i{supply}_{name}" for supply in SUPPLIES]
     names["leakage"] = [f"{cell}_{kind}_hold{stored}" for stored in (0, 1) for kind in ("icell", "pdpin", "out")]
+    if cell in CANDIDATES:
+        names["storage"] = [f"{cell}_s_hold{stored}" for stored in (0, 1)]
     return names
 
 
@@ -263,6 +267,9 @@ def measure(text, cells=CELLS):
             figures[f"{cell}_leakage_hold{stored}_nw"] = power
         if len(holds) == 2:
             figures[f"{cell}_leakage_nw"] = max(holds.values())
+        # the storage node's level in each leakage window, reported and not judged
+        for name in names[cell].get("storage", []):
+            figures[f"{name}_mv"] = values[name] * 1e3
     if REFERENCE not in cells:
         return figures
 

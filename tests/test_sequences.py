@@ -25,8 +25,9 @@ R_FAST, R_SLOW = 150.0, 300.0
 C_D = 50e-15
 R_LEAK = 100e6
 
-# by cell two delays, five powers, the leakage of each hold and the worse; by candidate three ratios
-FIGURES = 8 * 10 + 6 * 3
+# by cell two delays, five powers, the leakage of each hold and the worse; by candidate three
+# ratios and the storage node's level in each hold
+FIGURES = 8 * 10 + 6 * 3 + 6 * 2
 
 PORTS = "D E E_B S QB VDD VSS"
 KIT_PORTS = {"dlhq": "Q D GATE VDD VSS", "dlhrq": "Q D GATE RESET_B VDD VSS"}
@@ -202,6 +203,8 @@ def test_reads_the_real_log(log):
         max(raw(log, "tgff_dq_rise"), raw(log, "tgff_dq_fall")) * 1e12)
     current = raw(log, "dlhq_ibuf_a1") + raw(log, "dlhq_icell_a1")
     assert figures["dlhq_power_a1_uw"] == pytest.approx(-VDD * current * 1e6)
+    assert figures["nedff_s_hold0_mv"] == pytest.approx(raw(log, "nedff_s_hold0") * 1e3)
+    assert "dlhq_s_hold0_mv" not in figures
 
 
 @pytest.mark.parametrize("first, second", [("1.0e-10", "1.2e-10"), ("1.2e-10", "1.0e-10")])
