@@ -6,7 +6,8 @@
 *
 * Bitline: one enabled driver, seven idle drivers of the same cell (A held at 0, or at 1), 60 um of
 * Metal2 in eight 7.5 um segments, one per row, and one sg13g2_inv_1 as the sense load at the far
-* end. The delay runs from A at the driver's pin to Z at the far end, both at vdd/2.
+* end. The delay runs from A at the driver's pin to Z at the far end, both at vdd/2. A third
+* bitline of each cell has its idle inputs mixed (four at 0, three at 1), printed beside the row.
 * Every input comes through sg13g2_buf_1 from an ideal source.
 *
 * Metal2, from the SG13G2 standard-cell technology LEF, LAYER Metal2, at its WIDTH of 0.20 um:
@@ -105,6 +106,32 @@ xik1_6 k1z6 bhi bhi vdd 0 sg13g2_einvn_2
 xik1_7 k1z7 bhi bhi vdd 0 sg13g2_einvn_2
 xsk1 sk1 k1z8 vdd 0 sg13g2_inv_1
 
+* bitline of px_rdrv_1, idle drivers mixed: A = 0 in rows 1 to 4, A = 1 in rows 5 to 7
+xarm arm src vdd 0 sg13g2_buf_1
+xdrm arm bhi blo rmz0 vdd 0 px_rdrv_1
+xwrm rmz0 rmz1 rmz2 rmz3 rmz4 rmz5 rmz6 rmz7 rmz8 bitline
+xirm_1 blo blo bhi rmz1 vdd 0 px_rdrv_1
+xirm_2 blo blo bhi rmz2 vdd 0 px_rdrv_1
+xirm_3 blo blo bhi rmz3 vdd 0 px_rdrv_1
+xirm_4 blo blo bhi rmz4 vdd 0 px_rdrv_1
+xirm_5 bhi blo bhi rmz5 vdd 0 px_rdrv_1
+xirm_6 bhi blo bhi rmz6 vdd 0 px_rdrv_1
+xirm_7 bhi blo bhi rmz7 vdd 0 px_rdrv_1
+xsrm srm rmz8 vdd 0 sg13g2_inv_1
+
+* bitline of sg13g2_einvn_2, idle drivers mixed: A = 0 in rows 1 to 4, A = 1 in rows 5 to 7
+xakm akm src vdd 0 sg13g2_buf_1
+xdkm kmz0 akm blo vdd 0 sg13g2_einvn_2
+xwkm kmz0 kmz1 kmz2 kmz3 kmz4 kmz5 kmz6 kmz7 kmz8 bitline
+xikm_1 kmz1 blo bhi vdd 0 sg13g2_einvn_2
+xikm_2 kmz2 blo bhi vdd 0 sg13g2_einvn_2
+xikm_3 kmz3 blo bhi vdd 0 sg13g2_einvn_2
+xikm_4 kmz4 blo bhi vdd 0 sg13g2_einvn_2
+xikm_5 kmz5 bhi bhi vdd 0 sg13g2_einvn_2
+xikm_6 kmz6 bhi bhi vdd 0 sg13g2_einvn_2
+xikm_7 kmz7 bhi bhi vdd 0 sg13g2_einvn_2
+xskm skm kmz8 vdd 0 sg13g2_inv_1
+
 .tran 10p {1n + 2*period}
 
 * charge of each ramp, C
@@ -126,5 +153,9 @@ xsk1 sk1 k1z8 vdd 0 sg13g2_inv_1
 .meas tran t_k0_zrise trig v(ak0) val={vdd/2} fall=2 targ v(k0z8) val={vdd/2} rise=2
 .meas tran t_k1_zfall trig v(ak1) val={vdd/2} rise=2 targ v(k1z8) val={vdd/2} fall=2
 .meas tran t_k1_zrise trig v(ak1) val={vdd/2} fall=2 targ v(k1z8) val={vdd/2} rise=2
+.meas tran t_rm_zfall trig v(arm) val={vdd/2} rise=2 targ v(rmz8) val={vdd/2} fall=2
+.meas tran t_rm_zrise trig v(arm) val={vdd/2} fall=2 targ v(rmz8) val={vdd/2} rise=2
+.meas tran t_km_zfall trig v(akm) val={vdd/2} rise=2 targ v(kmz8) val={vdd/2} fall=2
+.meas tran t_km_zrise trig v(akm) val={vdd/2} fall=2 targ v(kmz8) val={vdd/2} rise=2
 .meas tran supply_v find v(vdd) at=1n
 .end

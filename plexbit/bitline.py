@@ -1,9 +1,10 @@
 """Read-port bench: the figures of benches/rdrv_bitline.sp, from its ngspice log.
 
 The deck holds px_rdrv_1 (tag r) and sg13g2_einvn_2 (tag k) off with A at 0 and at 1 and ramps Z
-from a source, and drives each cell's bitline with the idle drivers' A at 0 and at 1. Here the
-charges become capacitances, the worst of each cell's states and edges is taken, and the two
-ratios that the specification bounds are formed, px_rdrv_1 over sg13g2_einvn_2.
+from a source, and drives each cell's bitline with the idle drivers' A at 0, at 1 and mixed. Here
+the charges become capacitances, the worst of each cell's states and edges is taken, and the two
+ratios that the specification bounds are formed, px_rdrv_1 over sg13g2_einvn_2. The ratio with the
+idle inputs mixed is printed beside them and bounds nothing.
 """
 
 import sys
@@ -21,7 +22,7 @@ def names():
     found = ["supply_v"]
     for tag in CELLS.values():
         found += [f"q_{tag}{a}_{ramp}" for a in STATES for ramp in RAMPS]
-        found += [f"t_{tag}{a}_{edge}" for a in STATES for edge in EDGES]
+        found += [f"t_{tag}{a}_{edge}" for a in STATES + ("m",) for edge in EDGES]
     return found
 
 
@@ -38,9 +39,9 @@ def off_cap_ff(values, tag, vdd):
     return max(caps)
 
 
-def edge_ps(values, tag, edge):
-    """The slower of the two idle states for one Z edge."""
-    delays = [values[f"t_{tag}{a}_{edge}"] for a in STATES]
+def edge_ps(values, tag, edge, states=STATES):
+    """The slower of the idle states for one Z edge."""
+    delays = [values[f"t_{tag}{a}_{edge}"] for a in states]
     if min(delays) <= 0:
         raise MeasureError(f"Z moved before A for t_{tag}*_{edge}: {delays}")
     if max(delays) >= HALF_PERIOD_S:
@@ -58,8 +59,10 @@ def measure(text):
         for edge in EDGES:
             figures[f"{cell}_{edge}_ps"] = edge_ps(values, tag, edge)
         figures[f"{cell}_delay_ps"] = max(figures[f"{cell}_{edge}_ps"] for edge in EDGES)
+        figures[f"{cell}_mixed_delay_ps"] = max(edge_ps(values, tag, edge, ("m",)) for edge in EDGES)
     figures["off_cap_ratio"] = figures["rdrv_off_cap_ff"] / figures["einvn_off_cap_ff"]
     figures["delay_ratio"] = figures["rdrv_delay_ps"] / figures["einvn_delay_ps"]
+    figures["mixed_delay_ratio"] = figures["rdrv_mixed_delay_ps"] / figures["einvn_mixed_delay_ps"]
     return figures
 
 

@@ -98,6 +98,17 @@ def test_bench_against_rc(tmp_path, slow_edge):
         delays[cell] = max(zrise, zfall)
     assert figures["off_cap_ratio"] == pytest.approx(C_RDRV / C_EINVN, rel=0.02)
     assert figures["delay_ratio"] == pytest.approx(delays["rdrv"] / delays["einvn"], rel=0.02)
+    assert figures["mixed_delay_ratio"] == pytest.approx(delays["rdrv"] / delays["einvn"], rel=0.02)
+
+
+@pytest.mark.parametrize("mixed", [1.7e-10, 1.2e-10])
+def test_mixed_arrangement_apart_from_the_row(mixed):
+    """The mixed bitline is printed beside the row and never moves the row's own ratio."""
+    values = dict(nominal(), t_rm_zrise=f"{mixed:.6e}")
+    figures = bitline.measure(log(values))
+    assert figures["rdrv_delay_ps"] == pytest.approx(150.0)
+    assert figures["rdrv_mixed_delay_ps"] == pytest.approx(max(mixed, 0.85 * 1.5e-10) * 1e12)
+    assert figures["mixed_delay_ratio"] == pytest.approx(figures["rdrv_mixed_delay_ps"] / (0.95 * 160.0))
 
 
 def test_half_period_follows_the_deck():
@@ -188,6 +199,8 @@ def nominal():
             values[f"q_{tag}{a}_fall"] = f"{0.9 * charge:.5e}"
             values[f"t_{tag}{a}_zrise"] = f"{delay:.6e}"
             values[f"t_{tag}{a}_zfall"] = f"{0.9 * delay:.6e}"
+        values[f"t_{tag}m_zrise"] = f"{0.95 * delay:.6e}"
+        values[f"t_{tag}m_zfall"] = f"{0.85 * delay:.6e}"
     return values
 
 
@@ -204,7 +217,7 @@ def printed(values):
 
 def test_reads_every_figure():
     figures = bitline.measure(log(nominal()))
-    assert len(figures) == 2 * 4 + 2
+    assert len(figures) == 2 * 5 + 3
     assert figures["rdrv_off_cap_ff"] == pytest.approx(1.9 / VDD)
     assert figures["einvn_zfall_ps"] == pytest.approx(144.0)
     assert figures["delay_ratio"] == pytest.approx(150.0 / 160.0)
