@@ -14,9 +14,10 @@ were found by reading the plan and by hand calculation, D11 by a test cell route
 D12 by a kit-only array taken through the flow. S1 and S2 come from the second reading and were
 found from the plan alone. R1 came from the results of the candidate study, which the storage
 candidate study document reports in full. D13 came from routing px_wld_2 in a block at the first
-review, and D18 to D29 from the review of the three central cells, where the cells were placed in
-an 8x8 array beside the project and taken through the stock flow, and the plan was read once
-more.
+review. D14 to D17 come from a reading of the latch study against the paper and from the study's
+own listed misses, and D18 to D29 from the review of the three central cells, where the cells were
+placed in an 8x8 array beside the project and taken through the stock flow, and the plan was read
+once more.
 
 Findings
 ========
@@ -190,6 +191,46 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - ``flow/pre_floorplan.tcl`` in that order, signoff's routed LVS of the 8x8 array, and the
        supply check of ``plexbit/routed.py``, which finds every VDD and VSS terminal of the routed
        block on its own net and fails on a copy with one VSS left open or put on VDD.
+   * - D14
+     - aeff was drawn with a transmission-gate input and a transmission-gate feedback, 8 devices,
+       which is a second form of tgff's latch. Table 7 of the paper gives the Area Efficient FF 10
+       devices with 4 clocked, and its feedback gate takes two of them, so each latch input is a
+       single device. The study measured tgff twice and never the paper's aeff.
+     - high
+     - aeff with one NMOS input on E, 7 devices, on its own four-site plan.
+     - ``study/aeff_latch.spice`` and ``study/aeff_latch.py``, clean in the study's DRC, LVS and
+       extraction. In the study's rerun of 2026-12-20 aeff fails the survival rules, with 13 of 50
+       mismatch samples lost at ss and the slowest delay of all (storage candidate study, Results).
+   * - D15
+     - lvff was drawn with a single NMOS input, which the paper does not give it. Table 7 gives
+       LVFF 9 devices with 5 clocked, which needs transmission-gate inputs and one clocked
+       feedback device. Its 3 lost samples of 50 at ss and its 363 ps delay came from that NMOS.
+     - high
+     - lvff with a transmission-gate input, 7 devices, keeping an NMOS feedback on E_B as our
+       reading. With a PMOS feedback on E it would be nedff's latch, and the study says so.
+     - ``study/lvff_latch.spice`` and ``study/lvff_latch.py``, four sites, clean in DRC, LVS and
+       extraction. In the rerun lvff keeps every value in all 100 mismatch samples and takes
+       103 ps at tt, but leaks 5.4 to 9.0 times as much as sg13g2_dlhq_1 and fails the leakage
+       rule.
+   * - D16
+     - The retention test judged S and QB against vdd/2 only, so a transmission-gate latch with
+       no keeper passed at ss with its stored 0 at 0.52 V.
+     - high
+     - QB must stay within a tenth of vdd of its rail after each write and at every point of the
+       hold. S is reported and not judged, and a lost write is told from a lost hold.
+     - ``plexbit/survival.py`` and ``tests/test_survival.py``. The keeper-less transmission-gate
+       latch now fails at ss (QB sags 49 mV past the band) and the keeper-less pass-device latch
+       fails its write at tt and ss. The third case, the transmission-gate latch at tt, keeps its
+       value for 10 µs by the level rule (its stored 0 drifts to about 0.12 V) and stays a
+       listed strict xfail.
+   * - D17
+     - passff and piff read 0.73 nW of leakage at ss after their stored 0 had gone, far below
+       their 16 to 20 nW at tt.
+     - medium
+     - A leakage figure comes only from a window in which the output stayed within a tenth of
+       vdd of its rail. A lost window gives a note and no figure.
+     - ``plexbit/sequences.py`` and ``tests/test_sequences.py`` (a case with a lost state). In
+       the rerun passff's and piff's ss leakage reads lost, and the study's table shows it so.
    * - D18
      - The LEF writer put the D net's own Metal2 strap of px_bit_1 into OBS, over the small
        Metal1 pad that was the whole D pin. The router found no access point for D in any
@@ -345,22 +386,24 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
      - The survival_mismatch bench of ``signoff/study.toml`` writes the opposite value and then
        the value through each candidate's sg13g2_buf_1 with two 400 MHz enable pulses before the
        hold, in every sample at tt (the locked rows) and at ss (the project's stretch rows
-       CAND_mismatch_ss). In the study's run lvff held in all 50 samples at tt and lost its value
-       in 3 of 50 at ss, so the case is real. For px_bit_1 the bit_hold bench does the same
+       CAND_mismatch_ss). In the study's first run lvff, then drawn with an NMOS input, lost its
+       value in 3 of 50 samples at ss, so the case was real. In the rerun with the corrected
+       candidates aeff, whose input is a single NMOS, loses 13 of 50 at ss. For px_bit_1 the bit_hold bench does the same
        through px_wld_2 and sg13g2_buf_1 in each of 50 samples, at tt (bit_hold_mismatch) and at
        ss (the project's binding row bit_hold_mismatch_ss), and checks each write before the
        hold.
    * - R1
-     - tgff and nedff both survive and tie at five sites. The plan breaks a tie on write energy,
-       which picks nedff by 4 %, but nedff's stored 0 rests about a PMOS threshold above VSS, and
-       it leaks 8.8 times as much as sg13g2_dlhq_1 at tt on its extracted netlist. px_bit_1 made
-       from it would miss the binding row word_leakage_vs_kit (at most 1.0).
+     - tgff and nedff both survived and tied at five sites. The plan broke a tie on write energy,
+       which picked nedff by 4 %, but nedff's stored 0 rests 207 mV above VSS at tt (221 mV at
+       ss, 232 mV at ff), and it leaks 8.8 times as much as sg13g2_dlhq_1 at tt on its extracted
+       netlist. px_bit_1 made from it would miss the binding row word_leakage_vs_kit (at most
+       1.0).
      - medium
-     - A tie between survivors goes first to the candidate that meets the library's binding rows
-       on the study's figures (leakage and delay against sg13g2_dlhq_1), and only then to the
-       lower write energy. The study names tgff (0.39 of the kit latch's leakage).
-     - The sequences bench of ``signoff/study.toml`` (the leakage_vs_kit stretch rows). The word
-       slice of the library, pending as ``plexbit:spec:word_leakage_vs_kit``, will bind it.
+     - Leakage at most that of sg13g2_dlhq_1 at every corner is a survival rule, applied to every
+       candidate before the ranking, in place of the first fix, a tie-break after the results.
+     - ``plexbit/study_table.py`` applies the rule in the study's survival table
+       (``tests/test_study_table.py`` has a ratio just past 1 and a lost window). In the rerun of
+       2026-12-20 it removes lvff and nedff, and tgff is the only survivor.
 
 Notes that were not faults
 ==========================

@@ -340,6 +340,35 @@ and Z each got a second Via1 landing (extracted netlists, ngspice 45).
      - 0.88
      -
 
+The row takes each driver with its seven idle drivers in their worst state, all A at 0 or all at
+1. The bench also drives a third bitline of each cell with the idle inputs mixed, four at 0 and
+three at 1, and prints that ratio beside the row, where it bounds nothing. ``signoff sim
+signoff/plexbit.toml rdrv_bitline`` on 2026-12-20 gave the figures below on the extracted
+netlists.
+
+.. list-table:: Bitline delay by arrangement of the idle inputs
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Arrangement
+     - px_rdrv_1 (ps, tt / ss)
+     - sg13g2_einvn_2 (ps, tt / ss)
+     - Ratio (tt / ss)
+   * - worst state, all idle A alike (the row's)
+     - 149 / 242
+     - 170 / 273
+     - 0.88 / 0.89
+   * - mixed, four idle A at 0 and three at 1
+     - 149 / 242
+     - 133 / 213
+     - 1.12 / 1.14
+
+px_rdrv_1 keeps its A devices next to the rails, so its delay does not depend on the idle
+drivers' inputs. sg13g2_einvn_2's worst state is 28 % slower than its mixed one at tt, so the
+mixed arrangement puts px_rdrv_1 12 % behind the kit's driver while the row's arrangement puts it
+12 % ahead. Both are within the 1.25 of the row. An independent bench beside the project found
+1.05 and 1.07 for the mixed ratio and 0.84 and 0.85 for the worst state, within 7 % of ours.
+
 The kit states 6.0 fF for sg13g2_einvn_2's Z, and the bench reads 5.86 fF at tt. sg13g2_einvn_2 is
 a two-finger cell with about twice the drive of px_rdrv_1, but on this bitline the load of seven
 idle drivers dominates, and px_rdrv_1's idle drivers load it three times less. sg13g2_einvn_2's

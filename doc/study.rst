@@ -44,19 +44,29 @@ leaves open.
      - 5
    * - aeff
      - Area Efficient FF (section 2)
-     - transmission gate, two inverters, transmission gate feedback
-     - 8
-     - 6
+     - NMOS pass device on E, two inverters, transmission gate feedback
+     - 7
+     - 4
    * - lvff
      - Low Voltage FF (section 2)
-     - NMOS pass device on E, two inverters, NMOS feedback on E_B
-     - 6
+     - transmission gate, two inverters, NMOS feedback on E_B
+     - 7
      - 4
    * - nedff
      - the paper's own 10-transistor flip-flop (section 3)
      - transmission gate, two inverters, PMOS feedback on E
      - 7
      - 5
+
+aeff and lvff follow the device counts of the paper's Table 7. The Area Efficient FF has 10
+devices, 4 of them clocked, and its feedback transmission gate takes two of those, so each of its
+latches has a single clocked input device. We take it to be an NMOS, after section 3's remark that
+the paper's own design keeps NMOS in its master. The Low Voltage FF has 9 devices, 5 of them
+clocked, which needs transmission-gate inputs and leaves one clocked device for the feedback. The
+text gives a single feedback transistor and not its kind, and we take an NMOS on E_B. With a PMOS
+on E instead, lvff's latch would be nedff's. The first drawings had these the other way round (a
+transmission-gate input for aeff, which made it a second tgff, and an NMOS input for lvff), and
+the design review records them as D14 and D15.
 
 All candidates use one sizing rule, so that the comparison shows topology rather than tuning.
 Devices on the D-to-QB path are 0.50 µm wide (the forward PMOS 0.75 µm), and every other device is
@@ -193,34 +203,54 @@ Results
 
 .. include:: study_results.rst
 
+A candidate survives when it passes every rule below, and the rules are applied to every
+candidate before any ranking:
+
+- it stores every bit of the five sequences at tt, ss and ff,
+- it writes and retains a 0 and a 1 at tt, ss and ff, QB within a tenth of vdd of its rail,
+- its hold margin is at least 120 mV at tt, ss and ff,
+- every one of its 50 mismatch samples at tt and at ss retains,
+- its leakage is at most that of sg13g2_dlhq_1 at tt, ss and ff, because the binding row
+  word_leakage_vs_kit compares a word of eight bits with eight kit latches.
+
+The smallest survivor by drawn area becomes px_bit_1, and a tie goes to the lower write energy.
+The leakage rule used to be a tie-break after the results (case R1 of the design review). It is
+now a survival rule, so a candidate that leaks more than the kit latch cannot be ranked at all.
+
 Every candidate stores every bit of the five sequences at every corner. passff and piff have no
 lobe for a stored 0, because nothing pulls S down once the gate closes, so their hold margin is
-negative at every corner, they lose a stored 0 at ss and every one of their 50 mismatch samples
-fails at ss. lvff survives at each corner with nominal devices, but its stored 1 rests at VDD less
-a threshold, and 3 of its 50 mismatch samples at ss lose it. That is the failure that the second
-review's case S2 anticipated, and lvff is also the slowest candidate (at ss its QB does not
-follow a D edge that comes a quarter period into the high phase, so the table has no D-to-Q
-figure there) and leaks 20 times as much as sg13g2_dlhq_1 at tt.
+negative at every corner. They lose a stored 0 in the hold at ss, in the nominal run and in every
+one of their 50 mismatch samples, and their ss leakage is left out because the state was lost.
 
-tgff, aeff and nedff survive at every corner and in every mismatch sample at tt and ss. aeff needs
-six sites. tgff and nedff tie at five sites (18.14 µm²). The plan breaks a tie on write energy,
-and nedff writes for 4 % less (14.81 against 15.37 µW on the sequence 1010101010101010 at tt). It
-also leaks 22 times as much as tgff after the 10 µs hold (3.35 against 0.15 nW at tt), because
-its stored 0 rests about a PMOS threshold above VSS and leaves the forward inverter's NMOS partly
-on. That is 8.8 times the leakage of sg13g2_dlhq_1, while the library's binding row
-word_leakage_vs_kit allows at most 1.0 for a word of px_wld_2 and eight bits. tgff leaks 0.39
-times as much as sg13g2_dlhq_1.
+aeff and lvff, the two four-site candidates, both fail, for different reasons:
 
-**The survivor is tgff**, which the library takes as px_bit_1. It ties nedff on area. The plan
-breaks ties on write energy alone, and the study puts the library's binding rows first, so the
-tie goes to tgff on leakage. The design review records the change as case R1. tgff's own
-figures at tt against sg13g2_dlhq_1 are 0.59 of its area, 0.65 of its power on the nominal
-sequence, 0.39 of its leakage and 0.59 of its worst delay, before the shared wordline driver's
-share of a word is added.
+- aeff writes through a single NMOS, which passes a 1 only to VDD less a threshold until the
+  feedback gate closes and restores it. Its writes and holds pass in the nominal runs, but 13 of
+  its 50 mismatch samples at ss lose a value. It is also the slowest candidate (392 ps from D and
+  434 ps from E at tt, 2.3 times sg13g2_dlhq_1's worst), and at ss QB does not follow a D edge a
+  quarter period into the high phase, so the table has no D-to-Q figure there.
+- lvff writes through a transmission gate and is among the fastest candidates (103 ps at tt). Its
+  single NMOS feedback device restores a stored 1 only to VDD less a threshold, so S of a stored 1
+  rests at 1.05 V at tt and 0.90 V at ss at the end of the hold, and the forward inverter's PMOS
+  is partly on. It keeps every value in every mismatch sample, but it leaks 5.4 to 9.0 times as
+  much as sg13g2_dlhq_1 (2.44 nW at tt against 0.38 nW), so it fails the leakage rule. With a
+  PMOS feedback device on E in place of the NMOS on E_B, lvff's latch would be nedff's.
 
-The paper's Table 2 puts the Pass FF slowest and the LVFF fastest at 130 nm and 1.3 V. Here lvff
-is the slowest by far, because a single NMOS must pass a 1 at 1.2 V. The paper's percentages are
-context and no part of the choice.
+nedff survives every rule but leakage. Its single PMOS feedback device on E passes a 0 only
+partly, and S of its stored 0 rests at 207 mV at tt, 221 mV at ss and 232 mV at ff, the average
+over the leakage window of the extracted netlist (the same run's survival bench reads 207, 219
+and 232 mV at the end of the hold). The forward inverter's NMOS is then partly on, and nedff leaks
+5.6 to 8.8 times as much as sg13g2_dlhq_1 (3.35 nW at tt, 22 times tgff's 0.15 nW).
+
+**The survivor is tgff**, which the library takes as px_bit_1, and it is the only one. No
+candidate that fits in fewer than px_bit_1's five sites survives. tgff passes every rule at
+every corner and in every mismatch sample at tt and ss. Its figures at tt against
+sg13g2_dlhq_1 are 0.59 of its area, 0.65 of its power on the nominal sequence, 0.39 of its leakage
+and 0.59 of its worst delay, before the shared wordline driver's share of a word is added.
+
+The paper's Table 2 puts the Pass FF slowest and the LVFF fastest at 130 nm and 1.3 V. Here
+aeff, with its single NMOS input, is the slowest by far, and lvff with its transmission-gate
+input is as fast as tgff. The paper's percentages are context and no part of the choice.
 
 Run time
 --------

@@ -21,6 +21,8 @@ CORNERS = ("tt", "ss", "ff")
 MISMATCH_CORNERS = ("tt", "ss")
 SAMPLES = 50
 KIT = {"dlhq": "sg13g2_dlhq_1", "dlhrq": "sg13g2_dlhrq_1"}
+REFERENCE_CELL = KIT["dlhq"]
+LEAKAGE_LIMIT = 1.0
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 # Beside the figures, a post.log holds only the posts' notes: the sequences post names each delay
 # or leakage that it leaves out, and the survival post each lost write or hold.
@@ -99,7 +101,7 @@ def survival_rows(data, study_dir="study"):
         devices = len(spice.read(Path(study_dir) / f"{name}.spice", name).devices)
         sites = load_plan(Path(study_dir) / f"{name}.py").SITES
         area = need(data["areas"], f"{name}.area_um2", "report.json")
-        stores, retains, margins, held = [], [], [], []
+        stores, retains, margins, held, leaks = [], [], [], [], []
         ok = True
         for corner in CORNERS:
             figures = data["survival"][corner]
@@ -113,13 +115,20 @@ def survival_rows(data, study_dir="study"):
                         for sample in data["mismatch"][corner])
             held.append(count)
             ok &= count == SAMPLES
+
+        # leakage at most sg13g2_dlhq_1's at every corner, as the word_leakage row needs
+        for corner in CORNERS:
+            figures, where = data["sequences"][corner], f"sequences at {corner}"
+            lost = f"{cell}_leakage_nw" in figures.left_out
+            leaks.append(None if lost else need(figures, f"{cell}_leakage_ratio", where))
+            ok &= leaks[-1] is not None and leaks[-1] <= LEAKAGE_LIMIT
         rows.append([cell, str(devices), str(sites), f"{area:.2f}", _flags(stores), " / ".join(retains),
                      " / ".join(f"{m:.0f}" for m in margins), " / ".join(map(str, held)),
-                     "yes" if ok else "no"])
+                     " / ".join("lost" if v is None else f"{v:.2f}" for v in leaks), "yes" if ok else "no"])
     for short, name in KIT.items():
         width, height = kit_size(name)
         rows.append([name, str(kit_devices(name)), "", f"{width * height:.2f}", "not run", "not run",
-                     "not run", "not run", ""])
+                     "not run", "not run", "1" if name == REFERENCE_CELL else "", ""])
     return rows
 
 
@@ -204,10 +213,10 @@ def render(data, study_dir="study"):
         "",
     ]
     lines += list_table(
-        "Survival (tt / ss / ff; mismatch: samples of 50 that hold, tt / ss)",
+        "Survival (tt / ss / ff; mismatch: samples of 50 that hold, tt / ss; leakage over that of sg13g2_dlhq_1)",
         ["Cell", "Devices", "Sites", "Area (µm²)", "Stores", "Retains", "Hold margin (mV)",
-         "Mismatch", "Survives"],
-        survival_rows(data, study_dir), [12, 8, 6, 9, 14, 14, 14, 10, 8])
+         "Mismatch", "Leakage to kit", "Survives"],
+        survival_rows(data, study_dir), [11, 7, 6, 8, 12, 13, 12, 8, 13, 8])
     lines += list_table(
         "Delays, power and leakage at tt",
         ["Cell", "D-to-Q (ps)", "E-to-Q (ps)"] + [f"Power {s} (µW)" for s in SEQUENCES] + ["Leakage (nW)"],

@@ -17,7 +17,7 @@ def write(path, figures):
     (path / "post.log").write_text("".join(f"{k} = {v}\n" for k, v in figures.items()))
 
 
-def fake_run(tmp_path, margin=300.0, lost=0, samples=50):
+def fake_run(tmp_path, margin=300.0, lost=0, samples=50, leakage=(0.5, 0.5, 0.5)):
     run = tmp_path / "run"
     spec = run / "spec"
     for corner in study_table.CORNERS:
@@ -32,6 +32,9 @@ def fake_run(tmp_path, margin=300.0, lost=0, samples=50):
             sequences.update({f"{cell}_d_to_q_ps": 70.0, f"{cell}_e_to_q_ps": 100.0,
                               f"{cell}_leakage_nw": 0.2})
             sequences.update({f"{cell}_power_{s}_uw": 10.0 for s in SEQUENCES})
+            if cell in CANDIDATES:
+                sequences[f"{cell}_leakage_ratio"] = 0.5
+        sequences["tgff_leakage_ratio"] = leakage[study_table.CORNERS.index(corner)]
         write(spec / "sequences" / corner, sequences)
     for corner in study_table.MISMATCH_CORNERS:
         for k in range(1, samples + 1):
@@ -51,6 +54,29 @@ def survives(run, cell="tgff"):
 @pytest.mark.parametrize("margin, verdict", [(119.0, "no"), (121.0, "yes")])
 def test_margin_just_past_the_limit(tmp_path, margin, verdict):
     assert survives(fake_run(tmp_path, margin=margin)) == verdict
+
+
+@pytest.mark.parametrize("leakage, verdict", [((0.5, 1.001, 0.5), "no"), ((0.5, 0.999, 0.5), "yes"),
+                                              ((1.2, 0.3, 0.4), "no"), ((0.4, 0.3, 1.2), "no")])
+def test_leakage_over_the_kit_latch_fails(tmp_path, leakage, verdict):
+    assert survives(fake_run(tmp_path, leakage=leakage)) == verdict
+
+
+def test_leakage_column_shows_every_corner(tmp_path):
+    rows = study_table.survival_rows(study_table.load(fake_run(tmp_path, leakage=(0.4, 1.25, 0.3))), ROOT / "study")
+    assert next(row for row in rows if row[0] == "tgff")[-2] == "0.40 / 1.25 / 0.30"
+
+
+def test_lost_leakage_does_not_survive(tmp_path):
+    run = fake_run(tmp_path)
+    note(run, "sequences", "ss", "tgff_leakage_nw",
+         "sequences: no tgff_leakage_nw, because a stored state was lost; its leakage ratio is left out too")
+    (run / "spec" / "sequences" / "ss" / "post.log").write_text("\n".join(
+        line for line in (run / "spec" / "sequences" / "ss" / "post.log").read_text().splitlines()
+        if not line.startswith("tgff_leakage_ratio ")) + "\n")
+    rows = study_table.survival_rows(study_table.load(run), ROOT / "study")
+    row = next(row for row in rows if row[0] == "tgff")
+    assert row[-2] == "0.50 / lost / 0.50" and row[-1] == "no"
 
 
 def test_one_lost_sample_at_ss_fails(tmp_path):
