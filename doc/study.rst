@@ -44,19 +44,29 @@ leaves open.
      - 5
    * - aeff
      - Area Efficient FF (section 2)
-     - transmission gate, two inverters, transmission gate feedback
-     - 8
-     - 6
+     - NMOS pass device on E, two inverters, transmission gate feedback
+     - 7
+     - 4
    * - lvff
      - Low Voltage FF (section 2)
-     - NMOS pass device on E, two inverters, NMOS feedback on E_B
-     - 6
+     - transmission gate, two inverters, NMOS feedback on E_B
+     - 7
      - 4
    * - nedff
      - the paper's own 10-transistor flip-flop (section 3)
      - transmission gate, two inverters, PMOS feedback on E
      - 7
      - 5
+
+aeff and lvff follow the device counts of the paper's Table 7. The Area Efficient FF has 10
+devices, 4 of them clocked, and its feedback transmission gate takes two of those, so each of its
+latches has a single clocked input device. We take it to be an NMOS, after section 3's remark that
+the paper's own design keeps NMOS in its master. The Low Voltage FF has 9 devices, 5 of them
+clocked, which needs transmission-gate inputs and leaves one clocked device for the feedback. The
+text gives a single feedback transistor and not its kind, and we take an NMOS on E_B. With a PMOS
+on E instead, lvff's latch would be nedff's. The first drawings had these the other way round (a
+transmission-gate input for aeff, which made it a second tgff, and an NMOS input for lvff), and
+the design review records them as D14 and D15.
 
 All candidates use one sizing rule, so that the comparison shows topology rather than tuning.
 Devices on the D-to-QB path are 0.50 µm wide (the forward PMOS 0.75 µm), and every other device is
@@ -75,11 +85,22 @@ line of the device it feeds.
 Where the input gate and a clocked feedback share S in one half, their gates cross (E over E_B at
 one column, E_B over E at the next). The poly of each column is cut in the middle zone, E is
 joined in poly across the gap between the columns and E_B in Metal1 above it. D and S then cross
-the middle zone in Metal2, which keeps Metal1 free for the gate contacts. In aeff the feedback
-gate's nfb meets the second inverter across a break in the diffusion, so that nfb can cross the
-middle zone in Metal1 at the break's centre, clear of every gate contact. That costs aeff a sixth
-site. No plan for a four-site tgff or piff was found. Their bottom rows hold three gates and a
-shared contact (1.63 µm), and the S bridge needs another 0.27 µm beside them.
+the middle zone in Metal2, which keeps Metal1 free for the gate contacts. No plan for a four-site
+tgff or piff was found. Their bottom rows hold three gates and a shared contact (1.63 µm), and the
+S bridge needs another 0.27 µm beside them.
+
+aeff and lvff take four sites, with both inverters in the top half as in nedff. Their bottom NMOS
+row holds the input device and the feedback NMOS on a shared S contact, and the one bottom PMOS
+sits over the NMOS of its own transmission gate, on a column that is cut in the middle zone. In
+aeff that PMOS is the feedback device (E over E_B). E joins it to the input device in poly, the
+forward inverter's gate comes down beside it for S, above the input device's gate, and nfb
+crosses the VDD rail on a bridge at its other side. In lvff the PMOS is the input device (E_B
+over E), and E_B joins it to the feedback NMOS in poly. The forward inverter's gate would run
+over that PMOS, so S crosses the VDD rail on a bridge at the right side of the cell and nfb on
+one at the left. Neither cell fits in three sites (1.44 µm). Four NMOS devices put two gates in
+one NMOS row, and no two of them form a series stack with a bare middle node. That row therefore
+holds at least two gates and a shared contact (1.32 µm), which need 1.53 µm with half an Act.b
+space at each end.
 
 Every candidate passes the kit's DRC, LVS against its schematic and the LEF check in
 ``signoff run signoff/study.toml``. The abstracts are written to ``build/lef`` and are not
@@ -106,11 +127,16 @@ run's data back (``plexbit/survival.py``, ``plexbit/sequences.py``).
    * - Bench
      - What it measures
    * - survival
-     - At tt, ss and ff. The stores test runs the paper's five sequences (section Simulation,
-       400 MHz) and reads QB at the end of each low phase against !D at vdd/2. The retention test
-       writes a 0 and a 1, each over its opposite, keeps them for 10 µs with E low and D at the
-       opposite level and then through 16 cycles of D toggling (one D edge a cycle), and reads S
-       and QB at vdd/2 at the end. The hold margin is the butterfly of QB = F(S) (S forced)
+     - At tt, ss and ff. A stored level is judged on QB, which must lie within a tenth of vdd
+       of its rail. S is reported but not judged, because a single-device feedback (nedff, lvff)
+       leaves it a threshold off its rail by design. The stores test runs the paper's five
+       sequences (section Simulation, 400 MHz) and reads QB at the end of each low phase. The
+       retention test writes a 0 and a 1, each over its opposite, and reads QB after each write.
+       It then keeps them for 10 µs with E low and D at the opposite level and through 16 cycles
+       of D toggling (one D edge a cycle), and reads QB at every time point of that hold. A
+       latch retains when both writes and the whole hold pass. The figure NAME_writes and the
+       post's note tell a lost write from a lost hold, and S is printed after the write and at
+       the end of the hold. The hold margin is the butterfly of QB = F(S) (S forced)
        against S = G(QB) (QB forced) with E low, the lobe of a stored 0 taken at D = 1 and that
        of a stored 1 at D = 0. It is the side of the largest square in the smaller lobe, and a
        missing lobe is printed negative. The survivor count takes the candidates that store,
@@ -126,7 +152,11 @@ run's data back (``plexbit/survival.py``, ``plexbit/sequences.py``).
        16 cycles of each sequence, from the supply of the two input buffers and that of the
        latch with its E_B inverter (the load inverter has a supply of its own). Leakage over the
        last 100 ns of a 10 µs hold (as long as the retention test) with E low and D opposite,
-       the worse of a stored 0 and a 1, from the latch, its E_B inverter and the D pin.
+       the worse of a stored 0 and a 1, from the latch, its E_B inverter and the D pin. A
+       window counts only when the output stayed within a tenth of vdd of its rail all through
+       it. A window whose state was lost gives no figure but a note, so the cell keeps a
+       leakage figure only for the state it held and has no worse-of-two figure or leakage
+       ratio. The current of a lost state belongs to no stored value.
 
 Checks of the figures
 ---------------------
@@ -158,46 +188,69 @@ Each kind of figure was held once to a second method (``tests/test_survival.py``
      - within 0.01 %
 
 The retention check was also given latches with their keeper removed
-(``tests/cases/survival_dynamic_latch.spice`` and ``survival_dynamic_pass_latch.spice``). The
-pass-device latch without feedback loses its stored 1 at ss, as it must. Three cases are kept as
-listed misses, because the check reads S and QB only at vdd/2. The transmission-gate latch without
-feedback passes at ss, where its stored 0 settles at its leakage balance of about 0.52 V, 16 mV
-short of vdd/2. At tt neither dynamic latch loses its value within 10 µs, because a node drifts
-only about 0.12 V in that time at 25 C.
+(``tests/cases/survival_dynamic_latch.spice`` and ``survival_dynamic_pass_latch.spice``), on
+their schematics. The transmission-gate latch without feedback writes both values, but at ss its
+stored 0 settles near 0.52 V and QB sags to 0.93 V, 49 mV below the band at its rail, so it loses
+the hold. Under the earlier test at vdd/2 it passed, 16 mV on the right side. The pass-device
+latch without feedback writes a 1 only to VDD less a threshold, so QB ends the write 57 mV
+outside its band at tt and 386 mV outside at ss, and it fails on the write. One case stays a
+listed miss. At tt the transmission-gate latch without feedback keeps its value for 10 µs,
+because its stored 0 drifts only to about 0.12 V at 25 C and QB stays within a few mV of its
+rail.
 
 Results
 =======
 
 .. include:: study_results.rst
 
+A candidate survives when it passes every rule below, and the rules are applied to every
+candidate before any ranking:
+
+- it stores every bit of the five sequences at tt, ss and ff,
+- it writes and retains a 0 and a 1 at tt, ss and ff, QB within a tenth of vdd of its rail,
+- its hold margin is at least 120 mV at tt, ss and ff,
+- every one of its 50 mismatch samples at tt and at ss retains,
+- its leakage is at most that of sg13g2_dlhq_1 at tt, ss and ff, because the binding row
+  word_leakage_vs_kit compares a word of eight bits with eight kit latches.
+
+The smallest survivor by drawn area becomes px_bit_1, and a tie goes to the lower write energy.
+The leakage rule used to be a tie-break after the results (case R1 of the design review). It is
+now a survival rule, so a candidate that leaks more than the kit latch cannot be ranked at all.
+
 Every candidate stores every bit of the five sequences at every corner. passff and piff have no
 lobe for a stored 0, because nothing pulls S down once the gate closes, so their hold margin is
-negative at every corner, they lose a stored 0 at ss and every one of their 50 mismatch samples
-fails at ss. lvff survives at each corner with nominal devices, but its stored 1 rests at VDD less
-a threshold, and 3 of its 50 mismatch samples at ss lose it. That is the failure that the second
-review's case S2 anticipated, and lvff is also the slowest candidate (at ss its QB does not
-follow a D edge that comes a quarter period into the high phase, so the table has no D-to-Q
-figure there) and leaks 20 times as much as sg13g2_dlhq_1 at tt.
+negative at every corner. They lose a stored 0 in the hold at ss, in the nominal run and in every
+one of their 50 mismatch samples, and their ss leakage is left out because the state was lost.
 
-tgff, aeff and nedff survive at every corner and in every mismatch sample at tt and ss. aeff needs
-six sites. tgff and nedff tie at five sites (18.14 µm²). The plan breaks a tie on write energy,
-and nedff writes for 4 % less (14.81 against 15.37 µW on the sequence 1010101010101010 at tt). It
-also leaks 22 times as much as tgff after the 10 µs hold (3.35 against 0.15 nW at tt), because
-its stored 0 rests about a PMOS threshold above VSS and leaves the forward inverter's NMOS partly
-on. That is 8.8 times the leakage of sg13g2_dlhq_1, while the library's binding row
-word_leakage_vs_kit allows at most 1.0 for a word of px_wld_2 and eight bits. tgff leaks 0.39
-times as much as sg13g2_dlhq_1.
+aeff and lvff, the two four-site candidates, both fail, for different reasons:
 
-**The survivor is tgff**, which the library takes as px_bit_1. It ties nedff on area. The plan
-breaks ties on write energy alone, and the study puts the library's binding rows first, so the
-tie goes to tgff on leakage. The design review records the change as case R1. tgff's own
-figures at tt against sg13g2_dlhq_1 are 0.59 of its area, 0.65 of its power on the nominal
-sequence, 0.39 of its leakage and 0.59 of its worst delay, before the shared wordline driver's
-share of a word is added.
+- aeff writes through a single NMOS, which passes a 1 only to VDD less a threshold until the
+  feedback gate closes and restores it. Its writes and holds pass in the nominal runs, but 13 of
+  its 50 mismatch samples at ss lose a value. It is also the slowest candidate (392 ps from D and
+  434 ps from E at tt, 2.3 times sg13g2_dlhq_1's worst), and at ss QB does not follow a D edge a
+  quarter period into the high phase, so the table has no D-to-Q figure there.
+- lvff writes through a transmission gate and is among the fastest candidates (103 ps at tt). Its
+  single NMOS feedback device restores a stored 1 only to VDD less a threshold, so S of a stored 1
+  rests at 1.05 V at tt and 0.90 V at ss at the end of the hold, and the forward inverter's PMOS
+  is partly on. It keeps every value in every mismatch sample, but it leaks 5.4 to 9.0 times as
+  much as sg13g2_dlhq_1 (2.44 nW at tt against 0.38 nW), so it fails the leakage rule. With a
+  PMOS feedback device on E in place of the NMOS on E_B, lvff's latch would be nedff's.
 
-The paper's Table 2 puts the Pass FF slowest and the LVFF fastest at 130 nm and 1.3 V. Here lvff
-is the slowest by far, because a single NMOS must pass a 1 at 1.2 V. The paper's percentages are
-context and no part of the choice.
+nedff survives every rule but leakage. Its single PMOS feedback device on E passes a 0 only
+partly, and S of its stored 0 rests at 207 mV at tt, 221 mV at ss and 232 mV at ff, the average
+over the leakage window of the extracted netlist (the same run's survival bench reads 207, 219
+and 232 mV at the end of the hold). The forward inverter's NMOS is then partly on, and nedff leaks
+5.6 to 8.8 times as much as sg13g2_dlhq_1 (3.35 nW at tt, 22 times tgff's 0.15 nW).
+
+**The survivor is tgff**, which the library takes as px_bit_1, and it is the only one. No
+candidate that fits in fewer than px_bit_1's five sites survives. tgff passes every rule at
+every corner and in every mismatch sample at tt and ss. Its figures at tt against
+sg13g2_dlhq_1 are 0.59 of its area, 0.65 of its power on the nominal sequence, 0.39 of its leakage
+and 0.59 of its worst delay, before the shared wordline driver's share of a word is added.
+
+The paper's Table 2 puts the Pass FF slowest and the LVFF fastest at 130 nm and 1.3 V. Here
+aeff, with its single NMOS input, is the slowest by far, and lvff with its transmission-gate
+input is as fast as tgff. The paper's percentages are context and no part of the choice.
 
 Run time
 --------
