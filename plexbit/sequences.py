@@ -1,12 +1,11 @@
 """Sequences bench of the candidate study: the text of its deck, and its figures from the ngspice log.
 
 The deck runs the six candidate latches, sg13g2_dlhq_1 and sg13g2_dlhrq_1 side by side, each with
-its own input buffers, enable inverter and load. They are clocked through one lead-in cycle, the
-paper's five sequences and two cycles in which D changes while the latch is transparent, and then
-hold a 0 and a 1 with the enable low. ngspice prints edge delays, mean currents over fixed
+its own input buffers, enable inverter and load, through the paper's five sequences and then a
+hold of a 0 and a 1 with the enable low. ngspice prints edge delays, mean currents over fixed
 windows and the output's worst level in each leakage window, and `measure` turns them into delays,
 powers, leakages and ratios to sg13g2_dlhq_1. A leakage counts only from a window in which the
-output stayed within QB_BAND of the supply of its rail, so a lost state gives no figure.
+output stayed within QB_BAND of the supply of its rail.
 """
 
 import sys

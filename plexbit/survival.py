@@ -1,13 +1,10 @@
 """Survival benches of the candidate study: the two decks, and the figures read back from their data.
 
-`python3 -m plexbit.survival` writes benches/survival.sp and benches/survival_mismatch.sp from the
-sections below, so the hold section is written once and both decks carry the same one. The survival
-deck holds three parts behind `.if` and runs them one after another with alterparam and reset, so
-that each analysis simulates only its own instances. The decks save their waveforms with wrdata
-into the run folder, and benches/survival.py hands that folder to `figures`, which checks the stored
-bits, the writes, the hold and the hold static noise margin of each candidate. A level counts as
-stored only while QB stays within QB_BAND of the supply of its rail; S is reported and not judged.
-Anything it cannot read raises SurvivalError, so a broken run gives a non-zero exit and no figure.
+`python3 -m plexbit.survival` writes benches/survival.sp and benches/survival_mismatch.sp, which
+share one hold section, and the survival deck runs its three parts one after another with
+alterparam and reset. benches/survival.py hands each run folder to `figures`, which judges the
+stored bits, the writes, the hold and the hold margin of each candidate on the level of QB. Anything
+it cannot read raises SurvivalError, so a broken run gives a non-zero exit and no figure.
 """
 
 import bisect

@@ -1,11 +1,11 @@
 """Utilisation search of the register-file blocks: the densest core that routes with no DRC marker.
 
-Each block is written by plexbit.array at a target utilisation (its generated cell area over the
-core, the core's height fixed by the word stack) and taken through the flow in a run folder of its
-own. A run is clean when the flow ends and detailed routing leaves no marker. Targets step by 5%
-from a start, up while clean and down while not, and are then bisected to 1%, within a fixed count
-of flows. The kit references are searched with the word stack placed by the script and with the
-flow's own global placement, and their figure is the smaller of the two cores.
+Each block is written by plexbit.array at a target utilisation (its generated cell area over a
+core as tall as the word stack) and taken through the flow in a run folder of its own, and a run
+is clean when the flow ends and detailed routing leaves no marker. Targets step by 5% from a
+start, up while clean and down while not, and are then bisected to 1%, within a fixed count of
+flows. The kit references are searched with the word stack placed by the script and by the flow's
+global placer, and their figure is the smaller of the two cores.
 """
 
 import argparse

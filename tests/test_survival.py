@@ -235,13 +235,6 @@ def test_short_dip_of_qb_in_the_toggling_fails(tmp_path, value):
     assert found["tgff_retains"] == 0
 
 
-@pytest.mark.parametrize("first, second", [(0.03, 0.05), (0.05, 0.03)])
-def test_hold_takes_the_worse_instance(tmp_path, first, second):
-    qb = {("aeff", 0, "hold"): band_level(0, first), ("aeff", 1, "hold"): band_level(1, second)}
-    found = survival.figures("survival_mismatch", run_folder(tmp_path, qb=qb))
-    assert found["aeff_holds_both_mv"] == pytest.approx(0.03 * VDD * 1e3, abs=0.01)
-
-
 def test_latch_without_feedback_at_ss_fails(tmp_path):
     """The listed miss of the vdd/2 rule: S of a stored 0 rests at 0.48 vdd, on the right side of
     vdd/2, while QB sags to 0.86 vdd."""
@@ -278,10 +271,12 @@ def test_write_against_the_band(tmp_path, bench, verdict, value, write, inside, 
 
 
 @pytest.mark.parametrize("first, second", [(0.03, 0.05), (0.05, 0.03)])
-def test_write_takes_the_worse_instance(tmp_path, first, second):
-    qb = {("nedff", 0, "second"): band_level(0, first), ("nedff", 1, "second"): band_level(1, second)}
-    found = survival.figures("survival", run_folder(tmp_path, qb=qb))
-    assert found["nedff_writes_mv"] == pytest.approx(0.03 * VDD * 1e3, abs=0.01)
+@pytest.mark.parametrize("bench, cell, phase, figure", [("survival_mismatch", "aeff", "hold", "holds_both_mv"),
+                                                        ("survival", "nedff", "second", "writes_mv")])
+def test_worse_instance_taken(tmp_path, first, second, bench, cell, phase, figure):
+    qb = {(cell, 0, phase): band_level(0, first), (cell, 1, phase): band_level(1, second)}
+    found = survival.figures(bench, run_folder(tmp_path, qb=qb))
+    assert found[f"{cell}_{figure}"] == pytest.approx(0.03 * VDD * 1e3, abs=0.01)
 
 
 def test_lost_write_and_lost_hold_are_told_apart(tmp_path):
