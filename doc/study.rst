@@ -255,10 +255,10 @@ input is as fast as tgff. The paper's percentages are context and no part of the
 Run time
 --------
 
-``bash .ci/run`` on a clean clone with an empty HOME, held to two cores of this machine with
-``taskset -c 0,1``, took 10 min 42 s in all, and the spec check of ``signoff run
-signoff/study.toml`` took 527 s of it. From the files of that run, a survival run took 46 to
-55 s, a sequences run 45 to 50 s and a mismatch sample 6.3 s at tt and 6.9 s at ss on average
-(12 s at most). The 100 mismatch samples are the largest share, and the stores part (30
-instances over 80 cycles) is most of a survival run. The result tables of that run equal the
-committed ones.
+``bash .ci/run`` on a clean clone of commit ea5c0cb with an empty HOME, held to two cores of this
+machine with ``taskset -c 0,1`` on 2026-12-20, took 23 min 21 s in all. ``signoff run
+signoff/study.toml`` took 8 min 37 s of it, 515 s in its spec check. From the files of that run
+(the time from each deck's writing to the end of its log), a survival run took 37 to 53 s, a
+sequences run 45 to 52 s and a mismatch sample 5.8 s at tt and 7.1 s at ss on average (14 s at
+most). The 100 mismatch samples are the largest share, and the stores part (30 instances over 80
+cycles) is most of a survival run. The result tables of that run equal the committed ones.
