@@ -411,11 +411,12 @@ Instances are the flow's count of the final block without fillers, so they inclu
 buffers and clock tree that the flow adds. The smallest kit array is the AND-OR form, as its cell
 area predicts. The mux tree routed at 3628.8 µm² and the three-state form at 4151.4 µm².
 
-The px block misses the specification's 0.75 against the same kit array. Counted cell by cell
-it has 0.82 of kit_rf8x8's cell area, and both reach about the same utilisation, so the routed
-ratio follows the cell areas. px_bit_1 is five sites wide, and the area budget in the
-architecture puts a four-site bit at about 0.75. The shortfall stays in ``signoff/pending`` with
-the measured figure until the sizing loop or px_bitr_1 closes it.
+The px block misses the specification's 0.75 against the same kit array. Counted cell by cell it
+has 0.82 of kit_rf8x8's cell area, and both reach about the same utilisation, so the routed ratio
+follows the cell areas. px_bit_1 is five sites wide, and the area budget in the architecture puts a
+four-site bit at about 0.75, but a four-site px_bit_1 cannot be drawn in the frame (design review
+D31). The shortfall stays in ``signoff/pending`` with the measured figure until px_bitr_1, with the
+read port inside the bit, closes it.
 
 The ``array_area`` bench (``benches/array_area.py``, ``plexbit/array_area.py``) reads the routed
 core of px_rf8x8 and kit_rf8x8 from the final report of ``make array`` and that of the smallest kit

@@ -17,7 +17,7 @@ candidate study document reports in full. D13 came from routing px_wld_2 in a bl
 review. D14 to D17 come from a reading of the latch study against the paper and from the study's
 own listed misses, and D18 to D29 from the review of the three central cells, where the cells were
 placed in an 8x8 array beside the project and taken through the stock flow, and the plan was read
-once more.
+once more. D31 came from drawing attempts for the sizing loop.
 
 Findings
 ========
@@ -363,6 +363,20 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
        corner). The pin-access run places every cell in four orientations, three site offsets
        and two row pairs, asserts that they cover every phase the corner can produce, and finds
        at least three access points for every pin.
+   * - D31
+     - The area budget puts px_bit_1 at four sites with the input gate and the forward inverter in
+       the top half, which would bring the 8x8 array to about 0.75 of the same kit array. A four-site
+       px_bit_1 cannot be drawn in the frame. Only poly crosses the VDD rail, and devices that share
+       no diffusion need a break in their row: the top row of that arrangement needs 1.83 µm of the
+       1.71 µm between the cell's Act.b keep-outs, and every other split of the PMOS devices needs a
+       third poly crossing of the rail or leaves ns without a gate in the full row (0.105 µm short).
+     - medium
+     - None to px_bit_1. The area row waits for px_bitr_1, which puts the read port inside the bit,
+       or for a change to the frame's rules (Metal2 over the rail, a third crossing).
+     - Found on 2026-12-20 by drawing attempts with the project's generator on the sizing loop's
+       branch (five arrangements, each refused with the row or column that does not fit). The
+       loop and the several-plan support are not merged yet, and ``plexbit:spec:array_area_vs_kit``
+       and ``scope:loop:sizing`` in ``signoff/pending`` name the finding.
    * - S1
      - QB of px_bit_1 is both its output pin and the node that drives its feedback, and under a
        heavy QB load the storage node flips quickly while QB falls slowly. If WL closes while QB
