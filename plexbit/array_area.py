@@ -25,29 +25,6 @@ class AreaError(Exception):
     pass
 
 
-def committed(mk):
-    """The variables of a block's committed flow/NAME.mk."""
-    mk = Path(mk)
-    if not mk.is_file():
-        raise AreaError(f"{mk} is missing")
-    values = {}
-    for line in mk.read_text().splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        found = re.fullmatch(r"(\w+)_(KIND|WORDS|BITS|PLACEMENT|UTILISATION|CORE_WIDTH_UM) = (\S+)", line.strip())
-        if not found:
-            raise AreaError(f"{mk}: unread line {line!r}")
-        values[found.group(2)] = found.group(3)
-    missing = {"KIND", "WORDS", "BITS", "PLACEMENT", "UTILISATION"} - set(values)
-    if missing:
-        raise AreaError(f"{mk} gives no {', '.join(sorted(missing))}")
-    try:
-        return {"kind": values["KIND"], "words": int(values["WORDS"]), "bits": int(values["BITS"]),
-                "placement": values["PLACEMENT"], "utilisation": float(values["UTILISATION"])}
-    except ValueError:
-        raise AreaError(f"{mk}: a value is not a number") from None
-
-
 def routed_core(block_dir, name):
     """Core area in um2 of a routed block, from the flow's final report."""
     report = Path(block_dir) / "flow" / "logs" / utilisation.PLATFORM / name / "base" / "6_report.json"
@@ -71,7 +48,7 @@ def tie_cells(netlist):
 
 def block_figures(block_dir, mk, lef_dir="lef"):
     """Routed core, hand figure and tie count of one routed block; a figure out of line fails."""
-    plan = committed(mk)
+    plan = utilisation.read_block_mk(mk)
     name = array.design_name(plan["words"], plan["bits"], plan["kind"])
     if Path(block_dir).name != name:
         raise AreaError(f"{mk} describes {name}, not the block in {block_dir}")

@@ -331,6 +331,29 @@ def block_mk(run):
         ""])
 
 
+def read_block_mk(mk):
+    """{kind, words, bits, placement, utilisation} of a committed flow/NAME.mk that block_mk wrote."""
+    mk = Path(mk)
+    if not mk.is_file():
+        raise SearchError(f"{mk} is missing")
+    values = {}
+    for line in mk.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        found = re.fullmatch(r"\w+?_(KIND|WORDS|BITS|PLACEMENT|UTILISATION|CORE_WIDTH_UM) = (\S+)", line.strip())
+        if not found:
+            raise SearchError(f"{mk}: unread line {line!r}")
+        values[found.group(1)] = found.group(2)
+    missing = {"KIND", "WORDS", "BITS", "PLACEMENT", "UTILISATION"} - set(values)
+    if missing:
+        raise SearchError(f"{mk} gives no {', '.join(sorted(missing))}")
+    try:
+        return {"kind": values["KIND"], "words": int(values["WORDS"]), "bits": int(values["BITS"]),
+                "placement": values["PLACEMENT"], "utilisation": float(values["UTILISATION"])}
+    except ValueError:
+        raise SearchError(f"{mk}: a value is not a number") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plexbit.utilisation",
                                      description="densest clean utilisation of each register-file block")

@@ -129,7 +129,7 @@ def test_missing_or_garbled_input_fails(tmp_path, capsys, broken):
 
 
 def test_committed_files_read():
-    plan = array_area.committed(ROOT / "flow" / "px_rf8x8.mk")
+    plan = utilisation.read_block_mk(ROOT / "flow" / "px_rf8x8.mk")
     assert plan["kind"] == "px" and plan["placement"] == "script" and 0.5 < plan["utilisation"] <= 1
     runs, chosen = utilisation.read_results(ROOT / "flow" / "utilisation.csv")
     assert {run.kind for run in chosen} == set(array.KINDS)

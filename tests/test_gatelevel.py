@@ -48,7 +48,7 @@ def test_px_word_counts_pass(tmp_path, words):
 
 def test_routed_block_passes(tmp_path):
     if not ROUTED.is_file():
-        pytest.skip("build/array/px_rf8x8/6_final.v is not built (make array)")
+        pytest.fail("build/array/px_rf8x8/6_final.v is not built; make array comes before the tests")
     result = gatelevel.run(ROUTED, 8, 8, tmp_path / "run")
     assert result.passed and result.name == "px_rf8x8"
 

@@ -286,3 +286,5 @@ def test_committed_search_matches_the_cells():
         assert run.cell_um2 == pytest.approx(array.cell_area(8, 8, kind=run.kind), abs=0.01), run
     for run in chosen:
         assert (ROOT / "flow" / f"{run.block}.mk").read_text() == utilisation.block_mk(run)
+        plan = utilisation.read_block_mk(ROOT / "flow" / f"{run.block}.mk")
+        assert (plan["kind"], plan["placement"], plan["utilisation"]) == (run.kind, run.placement, run.target / 100)
