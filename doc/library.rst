@@ -207,6 +207,100 @@ ideal switch behind a resistor stands in for each output, so that each edge is a
 a 20 to 80 % time of RC ln 4 and a delay of RC ln 2. The test runs with the slower resistor on
 WL and then on WL_B, so that a worst taken from the wrong edge or output would show.
 
+Liberty under both loads
+------------------------
+
+The characteriser takes each arc of px_wld_2 with only that arc's output loaded and the other
+open. WL follows WL_B, so the A-to-WL tables are taken with WL_B carrying only the second stage's
+gate, while in every real use WL_B carries the bits' or the read drivers' pins as well. The
+``wld_liberty`` bench (``benches/wld_liberty.sp``, post script ``plexbit/wld_liberty.py``, row
+wld_liberty_error) measures the cell as it is used and holds the Liberty to it:
+
+- Three copies of px_wld_2 at index points of the tables, each with the table's load on WL and
+  the same load on WL_B, A an ideal straight ramp of the table's slew. Each delay is compared with
+  the Liberty's cell_rise or cell_fall entry at that point.
+- The read-enable stage of px_rf8x8: an ideal source through sg13g2_buf_1 into sg13g2_nor3_1,
+  whose output drives A; WL drives the RE pins and WL_B the RE_B pins of eight px_rdrv_1, and
+  each net carries the routed wire capacitance of word 0. OpenSTA times the same stage from the
+  kit's Liberty and ours, with the same input slew and the wire capacitances set as net loads,
+  and its px_wld_2 arc delays are compared with the simulated ones.
+
+An error may be 5 % of the simulated delay or 2 ps, whichever is larger. The bench prints every
+delay and error in ps, the worst ratio of error to allowance of each part (table_excess,
+stage_excess) and of both (excess), which the row holds to at most 1. The wire capacitances are
+the D_NET totals of 6_final.spef of the routed px_rf8x8 at commit eef0aa4 (2026-12-20). That
+SPEF declares PIN_CAP NONE, and w0_re's total is less than its eight RE pins alone, so no pin
+capacitance was subtracted. About half of each total is coupling to other nets, 1.5 fF of it
+between w0_re and w0_re_b, and both the bench and OpenSTA take it as grounded.
+
+.. list-table:: Wire capacitance of word 0 in px_rf8x8
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Net
+     - fF
+     - Use in the bench
+   * - w0_rsel
+     - 7.833
+     - sg13g2_nor3_1 Y to px_wld_2 A
+   * - w0_re
+     - 8.397
+     - WL to the eight RE pins
+   * - w0_re_b
+     - 6.241
+     - WL_B to the eight RE_B pins
+   * - bl0
+     - 12.11
+     - each px_rdrv_1 Z, one capacitor each
+
+``signoff sim signoff/plexbit.toml wld_liberty`` at tt and ss on 2026-12-21 (extracted netlists,
+committed Liberty of eef0aa4) gave the figures below, simulated against Liberty or OpenSTA. The
+row fails at both corners.
+
+.. list-table:: px_wld_2 with both outputs loaded (ps)
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Delay, rise / fall, simulated against Liberty or STA
+     - tt
+     - ss
+   * - A to WL, 18.6 ps and 32 fF
+     - 179.5 / 218.0 against 84.5 / 83.9
+     - 290.9 / 344.8 against 130.0 / 129.8
+   * - A to WL, 96.6 ps and 16 fF
+     - 145.3 / 166.6 against 95.5 / 100.4
+     - 212.2 / 243.5 against 131.9 / 138.4
+   * - A to WL, 329.4 ps and 8 fF
+     - 188.8 / 205.4 against 140.5 / 149.6
+     - 254.6 / 276.3 against 193.1 / 206.2
+   * - A to WL_B, all three points
+     - within 0.7 of the Liberty
+     - within 0.7 of the Liberty
+   * - Stage, A to RE
+     - 203.8 / 162.3 against 121.2 / 83.3
+     - 331.3 / 258.6 against 202.1 / 134.4
+   * - Stage, A to RE_B
+     - 97.8 / 133.6 against 92.3 / 122.0
+     - 154.1 / 216.3 against 144.7 / 202.5
+   * - table_excess / stage_excess
+     - 12.3 / 9.7
+     - 12.5 / 9.6
+
+The stage's A-to-RE_B errors, 5.6 and 11.6 ps at tt (1.1 and 1.7 allowances) and 9.5 and 13.8 ps
+at ss (1.2 and 1.3), do not come from the open output, since the A-to-WL_B entries hold at the
+table points. At tt, px_wld_2 alone with an ideal ramp of the slew and load that OpenSTA used
+(177.9 ps, 18.65 fF on WL_B) gave 128.1 ps for WL_B falling, against OpenSTA's 122.0 ps, which
+is interpolated between the slew index values 96.6 and 329.4 ps. Most of the other 5.5 ps come
+from A's edge as sg13g2_nor3_1 makes it, which an ideal ramp of the same 20 to 80 % time does not
+reproduce: with no wire on w0_rsel, the stage's WL_B fell 96.0 ps after A, and a copy driven by an
+ideal ramp of the simulated A slew (77.2 ps) with the same loads as capacitors 84.0 ps. A
+repaired cell whose Liberty is taken in the same way may therefore still hold stage_excess above
+1.
+
+``tests/test_wld_liberty.py`` holds the post script to the kept tt run (its log, a copy of the tt
+Liberty and OpenSTA's output), to the allowance on both sides of its 5 % and 2 ps branches, and
+to a missing or garbled log line, Liberty group or STA line, each of which must fail.
+
 px_rdrv_1
 =========
 
@@ -959,6 +1053,9 @@ slew, its tables interpolated linearly to the same load.
    * - Leakage, mean of states (pW)
      - 199
      - 1020
+
+These A-to-WL entries are taken with WL_B open, and the cell with both outputs loaded is 48 to
+215 ps slower (Liberty under both loads, under px_wld_2).
 
 .. list-table:: px_rdrv_1 against sg13g2_einvn_2 at 32 fF
    :header-rows: 1

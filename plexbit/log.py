@@ -54,8 +54,8 @@ def supply(values):
     return vdd
 
 
-def log_text(argv):
-    """Text of the log named first in argv, else of $SIGNOFF_DIR/run.log."""
+def log_path(argv):
+    """The log named first in argv, else $SIGNOFF_DIR/run.log; it must exist."""
     if argv:
         log = Path(argv[0])
     elif os.environ.get("SIGNOFF_DIR"):
@@ -64,7 +64,12 @@ def log_text(argv):
         raise MeasureError("name a log, or set SIGNOFF_DIR")
     if not log.is_file():
         raise MeasureError(f"{log} does not exist")
-    return log.read_text(errors="replace")
+    return log
+
+
+def log_text(argv):
+    """Text of the log named first in argv, else of $SIGNOFF_DIR/run.log."""
+    return log_path(argv).read_text(errors="replace")
 
 
 def report(figures):
