@@ -1,20 +1,8 @@
 * px_wld_2 with both outputs loaded, against its Liberty tables and against OpenSTA
-*
-* Table points: one copy of px_wld_2 for each of p0, p1 and p2, index points of the A-to-WL and
-* A-to-WL_B tables (input slew slew_pN, load load_pN). The load sits on WL and the same load on
-* WL_B, as wherever the cell is used; the characteriser loads only the arc's own output. A is an
-* ideal straight ramp whose 20 to 80 % time is the slew, so the full ramp is slew / 0.6; it rises
-* at ton and falls at toff.
-*
-* Read-enable stage of px_rf8x8: an ideal source with the same kind of ramp (slew_src) through
-* sg13g2_buf_1 into A of sg13g2_nor3_1, B and C low, whose Y (w0_rsel) drives px_wld_2's A. WL
-* (w0_re) drives the RE pins and WL_B (w0_re_b) the RE_B pins of eight px_rdrv_1, each with A held
-* low and Z on its own capacitor. Each net carries its routed wire capacitance as one capacitor.
-* The source falls at ton, so w0_rsel and RE rise first. An idle Z leaks up to near vdd, so the Z
-* capacitors hardly move when RE rises.
-*
-* Every delay runs from px_wld_2's A to an output, both at vdd/2. The post script takes the slews,
-* loads and capacitances from the figures printed below, and gives OpenSTA the same stage.
+* Three copies sit at index points of the tables with the same load on WL and WL_B, each A an
+* ideal ramp whose 20 to 80 % time is the table's slew (full ramp slew / 0.6). The read-enable
+* stage of px_rf8x8 drives A from sg13g2_nor3_1, and WL and WL_B into eight px_rdrv_1, with word
+* 0's routed wire on each net. Delays run from px_wld_2's A to an output, both at vdd/2.
 .param ton = 0.5n
 .param toff = 3.5n
 

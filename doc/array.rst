@@ -119,8 +119,8 @@ place of the write px_wld_2. Only the read path differs.
      - px
      - px_rdrv_1 a bit onto the bitline, read px_wld_2 a word, sg13g2_buf_1 onto RDATA
      - 200
-     - 3035.5
-     - 34.56
+     - 3093.6
+     - 35.52
    * - kit_rf8x8
      - kit
      - sg13g2_einvn_2 a bit, enabled low by an sg13g2_nand3_1 decoder, sg13g2_inv_1 onto RDATA
@@ -159,7 +159,7 @@ Floorplan and placement
 =======================
 
 Each word is one pair of kit rows, 7.56 µm, with the write px_wld_2 at the left, then each bit
-and its read driver in column order, then the read px_wld_2. An 8-bit word is 72 sites (34.56
+and its read driver in column order, then the read px_wld_2. An 8-bit word is 74 sites (35.52
 µm) wide, and the columns of all words line up, so a bitline and a data line each run straight
 up the stack. The placement script ``place.tcl`` runs after the floorplan step and fixes the stack
 (status FIRM), each word in the orientation of its PxSite row (R0 and MX alternate as the kit's
@@ -240,14 +240,14 @@ cut into rectangles. ``tests/test_landings.py`` counts the landings on the drawn
    * - px_rdrv_1
      - A 2, RE 1, RE_B 2, Z 2
    * - px_wld_2
-     - A 1, WL 6, WL_B 6
+     - A 2, WL 4, WL_B 6
 
 px_bit_1 was re-pinned for this. Its first drawing had ns reach its bridge column in Metal2 at
 level 8, between the WL and WL_B pads on track 2, so that neither pad had a free landing (and
 D had one). The ns wire now runs in Metal1, Metal2 stays on tracks 3 and 4, and WL and WL_B each
-take a row of landings on tracks 1 and 2. px_rdrv_1's RE and px_wld_2's A keep one landing each,
-because their tall devices' supply straps close the tracks above and below. They are listed as
-strict misses in the test, and the router finds access points for them off the tracks.
+take a row of landings on tracks 1 and 2. px_rdrv_1's RE keeps one landing, because the tall
+stack's supply straps close the tracks above and below. It is listed as a strict miss in the test,
+and the router finds access points for it off the tracks.
 
 ``make pin-access`` (``plexbit/pin_access.py``) places every cell in a small block with the
 block's tracks, in each of the orientations N, FS, FN and S, at three site offsets and two row
@@ -281,7 +281,7 @@ px_rf8x8 and kit_rf8x8 at these values. The forms of the smallest kit array are 
 the search, because their row is a stretch row (D25). The search is run again whenever a cell's
 size changes, and the array_area bench fails when a routed core differs from the committed one.
 
-.. list-table:: The committed search (make array-utilisation, 2026-12-20)
+.. list-table:: The committed search (make array-utilisation, 2026-12-20, and px_rf8x8 on 2026-12-21)
    :header-rows: 1
    :widths: 16 10 8 14 12 40
 
@@ -294,9 +294,9 @@ size changes, and the array_area bench fails when a routed core differs from the
    * - px_rf8x8
      - script
      - 6
-     - 90 % (chosen)
-     - 3396.6
-     - 91 %, DPL-0036 Detailed placement failed
+     - 91 % (chosen)
+     - 3425.6
+     - 92 %, DPL-0036 Detailed placement failed
    * - kit_rf8x8
      - script
      - 6
@@ -348,7 +348,7 @@ size changes, and the array_area bench fails when a routed core differs from the
 
 In every block but two the first failing run stopped in detailed placement (DPL-0036), not in
 routing. The utilisation counts only the generated cells, and the flow adds port buffers, a clock
-tree and repair buffers on top. In the three such runs we read (px_rf8x8 at 91 %, kit_rf8x8 at 93 %
+tree and repair buffers on top. In the three such runs we read (px_rf8x8 at 92 %, kit_rf8x8 at 93 %
 with the script and at 92 % placed freely), global placement reported a minimum feasible density of
 0.90 to 0.94, and detailed placement left one to three cells without a legal site. Two runs stopped
 elsewhere. kitao_rf8x8 at 90 % with the script stopped in global placement (GPL-0301), because the
@@ -370,7 +370,7 @@ Blocks
 ratio_to_kit and ratio_to_smallest_kit are the routed core over that of the reference, the
 figures of the ``array_area`` bench. Core area a bit is the routed core over 64.
 
-.. list-table:: The three 8x8 blocks, from the committed search of 2026-12-20 (px_rf8x8 and kit_rf8x8 also routed by ``make array`` in CI)
+.. list-table:: The three 8x8 blocks, from the committed search (px_rf8x8 and kit_rf8x8 also routed by ``make array`` in CI)
    :header-rows: 1
    :widths: 16 11 12 11 12 10 14 14
 
@@ -383,13 +383,13 @@ figures of the ``array_area`` bench. Core area a bit is the routed core over 64.
      - Ratio to kit_rf8x8
      - Ratio to kitao_rf8x8
    * - px_rf8x8
-     - 90 %
-     - 3396.6
-     - 53.07
-     - 3035.5
+     - 91 %
+     - 3425.6
+     - 53.52
+     - 3093.6
      - 232
-     - 0.836
-     - 0.983
+     - 0.843
+     - 0.992
    * - kit_rf8x8 (same array)
      - 92 %
      - 4064.3
@@ -412,7 +412,7 @@ buffers and clock tree that the flow adds. The smallest kit array is the AND-OR 
 area predicts. The mux tree routed at 3628.8 µm² and the three-state form at 4151.4 µm².
 
 The px block misses the specification's 0.75 against the same kit array. Counted cell by cell it
-has 0.82 of kit_rf8x8's cell area, and both reach about the same utilisation, so the routed ratio
+has 0.83 of kit_rf8x8's cell area, and both reach about the same utilisation, so the routed ratio
 follows the cell areas. px_bit_1 is five sites wide, and the area budget in the architecture puts a
 four-site bit at about 0.75, but a four-site px_bit_1 cannot be drawn in the frame (design review
 D31). The shortfall stays in ``signoff/pending`` with the measured figure until px_bitr_1, with the
@@ -423,8 +423,8 @@ core of px_rf8x8 and kit_rf8x8 from the final report of ``make array`` and that 
 array from ``flow/utilisation.csv``, which it names as such. Before it prints a ratio, it holds
 each routed block's core to a hand figure, the LEF areas of its generated cells over its committed
 utilisation, within 3 %, and to the committed search within 0.1 %, and it counts exactly one tie
-cell in each routed netlist (D7). At the 90 % of px_rf8x8 the hand figure is 3035.5 µm² over 0.90,
-3372.8 µm², against the routed 3396.6 µm² (0.7 % more, the width rounded up to a whole site), and
+cell in each routed netlist (D7). At the 91 % of px_rf8x8 the hand figure is 3093.6 µm² over 0.91,
+3399.5 µm², against the routed 3425.6 µm² (0.8 % more, the width rounded up to a whole site), and
 at the 92 % of kit_rf8x8 it is 4041.0 µm² against 4064.3 µm². signoff's spec check runs the same
 command as the bench of both array_area rows, but it voids the figures of a command that does not
 open the extracted netlist of the cell it names ("never read $SIGNOFF_NETLIST"), and a routed core
@@ -435,8 +435,8 @@ stretch row prints as not measured.
 Routed blocks
 =============
 
-The figures below come from ``taskset -c 0,1 make array gatelevel`` on 2026-12-20 at the committed
-utilisation, and from ``python -m plexbit.routed`` on each result.
+The figures below come from ``taskset -c 0,1 make array gatelevel`` on 2026-12-21 at the committed
+utilisation (5 min 57 s in all), and from ``python -m plexbit.routed`` on each result.
 
 .. list-table:: The blocks that CI routes
    :header-rows: 1
@@ -446,16 +446,16 @@ utilisation, and from ``python -m plexbit.routed`` on each result.
      - px_rf8x8
      - kit_rf8x8
    * - Utilisation, placement
-     - 90 %, script
+     - 91 %, script
      - 92 %, script
    * - Core
-     - 56.16 by 60.48 µm, 3396.6 µm²
+     - 56.64 by 60.48 µm, 3425.6 µm²
      - 67.20 by 60.48 µm, 4064.3 µm²
    * - Generated cell area
-     - 3035.5 µm²
+     - 3093.6 µm²
      - 3717.7 µm²
    * - Instances
-     - 200 generated; 23 port buffers, 9 clock-tree buffers and 32 fillers added
+     - 200 generated; 23 port buffers, 9 clock-tree buffers and 31 fillers added
      - 184 generated; 23 port buffers, 9 clock-tree buffers and 23 fillers added
    * - DRC markers after detailed routing
      - 0
@@ -464,14 +464,17 @@ utilisation, and from ``python -m plexbit.routed`` on each result.
      - DRC and LVS pass
      - not run (the routed check takes the library's block)
    * - Worst word driver load
-     - w0_wld/WL_B, 21.6 of 32 fF
+     - w3_wld/WL_B, 21.7 of 32 fF
      - w6_gate/GCLK, 33.4 of 300 fF
    * - Timing at tt, 2.5 ns
      - no setup, hold, slew, capacitance or fanout violation
      - no setup, hold, slew, capacitance or fanout violation
    * - Flow time, two threads
-     - 1 min 59 s (62 s in the steps' own reports)
-     - 2 min 1 s (67 s in the steps' own reports)
+     - 2 min 50 s (108 s in the steps' own reports)
+     - 3 min 4 s (117 s in the steps' own reports)
+
+kit_rf8x8 is the same block as on 2026-12-20, when its flow took 2 min 1 s (67 s in the steps'
+reports), so a flow's time varies by about half from one run to the next on this machine.
 
 The first routed run, with the Liberty of the first release, reported the read buffers' inputs
 at 3.7 to 4.9 ns of slew against sg13g2_buf_1's 2.51 ns limit, because the disable arcs of
@@ -525,7 +528,7 @@ wordline drivers, so they are now named ``w{k}_wld`` and ``w{k}_rld``. Since the
 load of every wordline output, from its max_capacitance report, agrees with the pins plus the
 SPEF's wire within 0.003 %. By hand, a write wordline carries eight WL pins of 1.52 fF from the
 Liberty, 12.16 fF against STA's 12.15 fF, and WL_B eight of 1.77 fF, 14.16 fF against 14.16 fF.
-The wire adds 5 to 8 fF over the 34.56 µm word.
+The wire adds 3 to 9 fF over the 35.52 µm word (routed px_rf8x8 of 2026-12-21).
 
 Gate-level write-then-read
 ==========================
@@ -587,7 +590,8 @@ Other word counts
 
 ``make array WORDS=N`` takes the px block of N words through the same flow at px_rf8x8's
 committed utilisation, or at ``px_rfNx8_UTILISATION`` when given. Each was run once, on
-2026-12-20, with ``make array gatelevel`` on two cores.
+2026-12-21, with ``make array gatelevel`` on two cores, and checked with ``python -m
+plexbit.routed``.
 
 .. list-table::
    :header-rows: 1
@@ -598,20 +602,21 @@ committed utilisation, or at ``px_rfNx8_UTILISATION`` when given. Each was run o
      - Core, a bit
      - Result
    * - px_rf16x8
-     - 90 %
-     - 6386.7 µm², 49.9 µm²
+     - 91 %
+     - 6444.8 µm², 50.4 µm²
      - Routed clean. Each data line has two sg13g2_buf_2, eight bit loads each, and the address
        is predecoded in two groups. Every routed check passes (393 generated instances, 512
-       wordline pins on 64 nets, worst wordline load 21.3 of 32 fF). 2 min 31 s with the
-       gate-level runs.
+       wordline pins on 64 nets, worst wordline load 21.8 of 32 fF). 4 min 5 s with the
+       gate-level runs, on two cores beside other runs.
    * - px_rf1x8
      - 70 %
-     - 1172.1 µm², 146.5 µm²
-     - At 90 % and 80 % detailed placement failed (DPL-0036), because the one row pair is 7.56
-       µm tall and its eight sg13g2_dfrbpq_1 are 12.96 µm wide each. At 70 % it routed clean.
+     - 1179.4 µm², 147.4 µm²
+     - With the four-site px_wld_2 of 2026-12-20, 90 % and 80 % failed in detailed placement
+       (DPL-0036), because the one row pair is 7.56 µm tall and its eight sg13g2_dfrbpq_1 are
+       12.96 µm wide each, and the current cells were run at 70 % only. It routed clean.
        The instance, supply, wordline and Liberty checks pass. The load check fails on the read
        px_wld_2, whose A is tied high: STA gives a constant net no max_capacitance check, so its
-       outputs have no limit in the summary. By hand they carry eight RE pins and a 35 µm wire,
+       outputs have no limit in the summary. By hand they carry eight RE pins and a 36 µm wire,
        far below 32 fF.
 
 ``make pictures`` renders every cell and the routed blocks to PNG under ``build/pictures``.

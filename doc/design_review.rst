@@ -243,9 +243,8 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
        landings of every signal pin of the drawn cells. The pin-access run (``make pin-access``,
        ``tests/test_pin_access.py``) passes for all three cells and fails on the first px_bit_1
        LEF, kept as ``tests/cases/px_bit_1_first.lef``, with DRT-0073 on D in all four
-       orientations. px_rdrv_1's RE and px_wld_2's A keep one landing on the tracks each, listed
-       as strict misses in ``tests/test_landings.py``; the router finds at least three access
-       points for each.
+       orientations. px_rdrv_1's RE keeps one landing on the tracks, listed as a strict miss in
+       ``tests/test_landings.py``; the router finds at least three access points for it.
    * - D19
      - Left to the global placer, each word's eight read drivers were spread over the block, and
        the read lines reached about 36 fF against px_wld_2's 32 fF max_capacitance. The resizer
@@ -377,6 +376,12 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
        branch (five arrangements, each refused with the row or column that does not fit). The
        loop and the several-plan support are not merged yet, and ``plexbit:spec:array_area_vs_kit``
        and ``scope:loop:sizing`` in ``signoff/pending`` name the finding.
+   * - D32
+     - px_wld_2 drove WL from WL_B, but its A-to-WL tables were taken with WL_B open, so STA was 5 to
+       12 allowances fast.
+     - high
+     - WL has its own stages from A, five sites.
+     - Row wld_liberty_error.
    * - S1
      - QB of px_bit_1 is both its output pin and the node that drives its feedback, and under a
        heavy QB load the storage node flips quickly while QB falls slowly. If WL closes while QB

@@ -103,10 +103,13 @@ fresh build.
 px_wld_2
 ========
 
-The wordline driver feeds the WL and WL_B lines of one word. A is inverted once onto WL_B and
-again onto WL. The first stage sits in the bottom half. WL_B leaves its drain strip through a
-gate contact onto poly column b, which crosses the VDD rail and gates the second stage in the top
-half as two fingers sharing the WL drain. The cell has no Metal2.
+The wordline driver feeds the WL and WL_B lines of one word. Each output has a stage of its own
+on A, so that the delay to either output depends on its own load alone. WL_B is one inverter,
+and WL is a small inverter onto the inner node nin followed by a second stage of two fingers
+that share the WL drain. WL's two stages fill the top half. WL_B's inverter sits in the bottom half on
+the same poly column as nin's inverter, so A crosses the VDD rail. nin reaches the second stage's
+poly through a contact placed Gat.b from A's column. The top row holds three gates and needs
+2.04 um, more than four sites give, so the cell is five sites wide. It has no Metal2.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -139,14 +142,14 @@ half as two fingers sharing the WL drain. The cell has no Metal2.
      - Rows
    * - XMN1
      - sg13_lv_nmos
-     - 0.90
+     - 0.60
      - 1
-     - nb
+     - nt
    * - XMP1
      - sg13_lv_pmos
-     - 1.20
+     - 0.80
      - 1
-     - pb
+     - pt
    * - XMN2
      - sg13_lv_nmos
      - 1.80
@@ -157,17 +160,26 @@ half as two fingers sharing the WL drain. The cell has no Metal2.
      - 2.40
      - 2
      - pt
+   * - XMN3
+     - sg13_lv_nmos
+     - 0.90
+     - 1
+     - nb
+   * - XMP3
+     - sg13_lv_pmos
+     - 1.20
+     - 1
+     - pb
 
-The sizes are set by hand for eight bits and 15 um of Metal2 on each phase, about 12 fF. The
-second stage was widened from 1.00 and 1.50 um to fill its rows, which cut the skew between WL
-and WL_B at ss from 106 to 84 ps at the same area (both from ``signoff sim signoff/plexbit.toml
-wld_load`` before and after the change). The sizing loop will take this over once the word slice
-rows can be measured.
+The sizes are set by hand for eight bits and 15 um of Metal2 on each line, about 14 fF on WL and
+16 fF on WL_B. The second stage fills its rows. nin's inverter is smaller than WL_B's, because
+it drives only the second stage's gates and its own gates add to A's capacitance. The sizing loop
+will take this over once the word slice rows can be measured.
 
-The figures below are from ``make test`` on 2026-12-19 (``signoff run signoff/plexbit.toml``,
-extracted netlists, benches/wld_load.sp with 12 fF on each output and A driven by sg13g2_buf_1
-from a 100 ps source edge). The slew and skew rows are stretch rows of the project's own, with
-targets of a tenth of the 1.25 ns high phase at 400 MHz.
+The figures below are from ``signoff sim signoff/plexbit.toml wld_load`` on 2026-12-21 at tt and
+ss (extracted netlists). The bench puts 12 fF on each output, which is lighter than an eight-bit
+word, and drives A from sg13g2_buf_1 behind a 100 ps source edge. The slew and skew rows are
+stretch rows of the project's own, with targets of a tenth of the 1.25 ns high phase at 400 MHz.
 
 .. list-table:: Results
    :header-rows: 1
@@ -178,28 +190,28 @@ targets of a tenth of the 1.25 ns high phase at 400 MHz.
      - ss
      - Unit
    * - Area
-     - 14.52
-     - 14.52
+     - 18.14
+     - 18.14
      - um²
    * - Wiring capacitance (extracted)
-     - 1.99
-     - 1.99
+     - 2.40
+     - 2.40
      - fF
    * - Worst A-to-WL delay
-     - 116
-     - 185
+     - 82
+     - 131
      - ps
    * - Worst A-to-WL_B delay
-     - 64
-     - 101
+     - 55
+     - 88
      - ps
    * - Worst 20 to 80 % edge on WL or WL_B
-     - 79
-     - 119
+     - 55
+     - 86
      - ps
    * - Worst skew of WL against WL_B
-     - 51
-     - 84
+     - 31
+     - 50
      - ps
 
 The bench's measurements are held to a hand calculation in ``tests/test_benches.py``. There an
@@ -210,28 +222,28 @@ WL and then on WL_B, so that a worst taken from the wrong edge or output would s
 Liberty under both loads
 ------------------------
 
-The characteriser takes each arc of px_wld_2 with only that arc's output loaded and the other
-open. WL follows WL_B, so the A-to-WL tables are taken with WL_B carrying only the second stage's
-gate, while in every real use WL_B carries the bits' or the read drivers' pins as well. The
-``wld_liberty`` bench (``benches/wld_liberty.sp``, post script ``plexbit/wld_liberty.py``, row
-wld_liberty_error) measures the cell as it is used and holds the Liberty to it:
+Every arc is characterised with its own output loaded and the other output open. Since WL and
+WL_B each have a stage of their own from A, a px_wld_2 table holds whatever the other output
+carries. The ``wld_liberty`` bench (``benches/wld_liberty.sp``, post script
+``plexbit/wld_liberty.py``) holds the committed Liberty to the cell as it is used:
 
 - Three copies of px_wld_2 at index points of the tables, each with the table's load on WL and
   the same load on WL_B, A an ideal straight ramp of the table's slew. Each delay is compared with
   the Liberty's cell_rise or cell_fall entry at that point.
 - The read-enable stage of px_rf8x8: an ideal source through sg13g2_buf_1 into sg13g2_nor3_1,
-  whose output drives A; WL drives the RE pins and WL_B the RE_B pins of eight px_rdrv_1, and
+  whose output drives A. WL drives the RE pins and WL_B the RE_B pins of eight px_rdrv_1, and
   each net carries the routed wire capacitance of word 0. OpenSTA times the same stage from the
   kit's Liberty and ours, with the same input slew and the wire capacitances set as net loads,
   and its px_wld_2 arc delays are compared with the simulated ones.
 
 An error may be 5 % of the simulated delay or 2 ps, whichever is larger. The bench prints every
-delay and error in ps, the worst ratio of error to allowance of each part (table_excess,
-stage_excess) and of both (excess), which the row holds to at most 1. The wire capacitances are
-the D_NET totals of 6_final.spef of the routed px_rf8x8 at commit eef0aa4 (2026-12-20). That
-SPEF declares PIN_CAP NONE, and w0_re's total is less than its eight RE pins alone, so no pin
-capacitance was subtracted. About half of each total is coupling to other nets, 1.5 fF of it
-between w0_re and w0_re_b, and both the bench and OpenSTA take it as grounded.
+delay and error in ps and the worst ratio of error to allowance: over the table points and the
+stage's WL (excess, row wld_liberty_error), and for the stage's WL_B alone (stage_wl_b_excess,
+row wld_liberty_stage_wl_b). The wire capacitances are the D_NET totals of 6_final.spef of the
+routed px_rf8x8 at commit eef0aa4 (2026-12-20). That SPEF declares PIN_CAP NONE, and w0_re's
+total is less than its eight RE pins alone, so no pin capacitance was subtracted. About half of
+each total is coupling to other nets, 1.5 fF of it between w0_re and w0_re_b, and both the bench
+and OpenSTA take it as grounded.
 
 .. list-table:: Wire capacitance of word 0 in px_rf8x8
    :header-rows: 1
@@ -254,52 +266,51 @@ between w0_re and w0_re_b, and both the bench and OpenSTA take it as grounded.
      - each px_rdrv_1 Z, one capacitor each
 
 ``signoff sim signoff/plexbit.toml wld_liberty`` at tt and ss on 2026-12-21 (extracted netlists,
-committed Liberty of eef0aa4) gave the figures below, simulated against Liberty or OpenSTA. The
-row fails at both corners.
+committed Liberty) gave the figures below, simulated against the Liberty or OpenSTA.
 
 .. list-table:: px_wld_2 with both outputs loaded (ps)
    :header-rows: 1
-   :widths: 46 27 27
+   :widths: 40 30 30
 
    * - Delay, rise / fall, simulated against Liberty or STA
      - tt
      - ss
    * - A to WL, 18.6 ps and 32 fF
-     - 179.5 / 218.0 against 84.5 / 83.9
-     - 290.9 / 344.8 against 130.0 / 129.8
+     - 94.4 / 96.8 against 94.4 / 96.8
+     - 146.5 / 149.4 against 146.5 / 149.4
    * - A to WL, 96.6 ps and 16 fF
-     - 145.3 / 166.6 against 95.5 / 100.4
-     - 212.2 / 243.5 against 131.9 / 138.4
+     - 107.1 / 113.3 against 107.1 / 113.3
+     - 148.7 / 157.2 against 148.7 / 157.2
    * - A to WL, 329.4 ps and 8 fF
-     - 188.8 / 205.4 against 140.5 / 149.6
-     - 254.6 / 276.3 against 193.1 / 206.2
+     - 163.6 / 173.0 against 163.6 / 173.0
+     - 222.6 / 234.2 against 222.6 / 234.2
    * - A to WL_B, all three points
-     - within 0.7 of the Liberty
-     - within 0.7 of the Liberty
+     - within 0.03 of the Liberty
+     - within 0.04 of the Liberty
    * - Stage, A to RE
-     - 203.8 / 162.3 against 121.2 / 83.3
-     - 331.3 / 258.6 against 202.1 / 134.4
+     - 150.7 / 99.6 against 146.2 / 98.8
+     - 247.2 / 160.5 against 247.0 / 158.2
    * - Stage, A to RE_B
-     - 97.8 / 133.6 against 92.3 / 122.0
-     - 154.1 / 216.3 against 144.7 / 202.5
-   * - table_excess / stage_excess
-     - 12.3 / 9.7
-     - 12.5 / 9.6
+     - 89.3 / 131.1 against 82.2 / 119.4
+     - 141.9 / 212.8 against 130.1 / 201.9
+   * - excess / stage_wl_b_excess
+     - 0.60 / 1.78
+     - 0.29 / 1.66
 
-The stage's A-to-RE_B errors, 5.6 and 11.6 ps at tt (1.1 and 1.7 allowances) and 9.5 and 13.8 ps
-at ss (1.2 and 1.3), do not come from the open output, since the A-to-WL_B entries hold at the
-table points. At tt, px_wld_2 alone with an ideal ramp of the slew and load that OpenSTA used
-(177.9 ps, 18.65 fF on WL_B) gave 128.1 ps for WL_B falling, against OpenSTA's 122.0 ps, which
-is interpolated between the slew index values 96.6 and 329.4 ps. Most of the other 5.5 ps come
-from A's edge as sg13g2_nor3_1 makes it, which an ideal ramp of the same 20 to 80 % time does not
-reproduce: with no wire on w0_rsel, the stage's WL_B fell 96.0 ps after A, and a copy driven by an
-ideal ramp of the simulated A slew (77.2 ps) with the same loads as capacitors 84.0 ps. A
-repaired cell whose Liberty is taken in the same way may therefore still hold stage_excess above
-1.
+The stage's A-to-RE_B delays miss OpenSTA's by 7.1 and 11.7 ps at tt and 11.8 and 10.9 ps at
+ss, although the A-to-WL_B entries hold at the table points. The tables are taken with ideal
+ramps, and A's edge as sg13g2_nor3_1 makes it, with the kickback of WL_B's inverter through its
+gate, is slower near its end than a ramp of the same 20 to 80 % time. In a one-off ngspice run at
+tt on the same netlists (not kept as a bench), px_wld_2 driven by ideal ramps of the stage's
+simulated A slews (215.8 ps rising, 52.3 ps falling) with the stage's loads gave 125.6 ps for
+WL_B falling and 82.2 ps for WL_B rising, against 131.1 and 89.3 ps in the stage. The rest of the
+error is OpenSTA's interpolation between the slew index values and sg13g2_nor3_1's table slew at
+A (208 and 60 ps). So row wld_liberty_stage_wl_b stays open in ``signoff/pending``.
 
-``tests/test_wld_liberty.py`` holds the post script to the kept tt run (its log, a copy of the tt
-Liberty and OpenSTA's output), to the allowance on both sides of its 5 % and 2 ps branches, and
-to a missing or garbled log line, Liberty group or STA line, each of which must fail.
+``tests/test_wld_liberty.py`` holds the post script to a kept tt run (its log, a copy of the tt
+Liberty of the first px_wld_2 and OpenSTA's output), to the allowance on both sides of its 5 % and
+2 ps branches, to each output's stage figure in both orders, and to a missing or garbled log line,
+Liberty group or STA line, each of which must fail.
 
 px_rdrv_1
 =========
@@ -621,8 +632,8 @@ feedback inverter's gate terminal, the QB pad in the top half, so the feedback g
 shape where it is. Both were caught by lvs on 2026-12-19, and again after the re-pinning on
 2026-12-20, with the patches redrawn against the new plan.
 
-The figures below are from ``signoff run signoff/plexbit.toml`` on 2026-12-20, after the bit
-was re-pinned (extracted netlists, ngspice 45). ``benches/bit_hold.sp`` drives WL and WL_B from one px_wld_2 behind
+The figures below are from ``signoff run signoff/plexbit.toml`` on 2026-12-21 (extracted
+netlists, ngspice 45). ``benches/bit_hold.sp`` drives WL and WL_B from one px_wld_2 behind
 sg13g2_buf_1, D through sg13g2_buf_1, and loads QB with one sg13g2_inv_1. Each bit writes the
 opposite value and then its own at 400 MHz, holds it for 10 us with WL low and D at the opposite
 level, and then sees 16 cycles of D toggling. A write or hold counts only while QB stays within a
@@ -665,35 +676,35 @@ holds (stored 0 or 1, D at 0 or 1) with the clock low.
      - 50
      -
    * - Least retention margin over the samples
-     - 55.4
-     - 48.7
+     - 55.5
+     - 48.6
      - mV
    * - Slice delay, px_bit_1 / sg13g2_dlhq_1
-     - 189 / 225
-     - 308 / 364
+     - 174 / 225
+     - 283 / 365
      - ps
    * - Slice energy over 16 cycles, px_bit_1 / sg13g2_dlhq_1
-     - 1421 / 3615
-     - 1141 / 2895
+     - 1526 / 3613
+     - 1230 / 2894
      - fJ
    * - Slice leakage, worst state, px_bit_1 / sg13g2_dlhq_1
-     - 1.13 / 3.07
-     - 6.24 / 16.8
+     - 1.15 / 3.07
+     - 6.34 / 16.8
      - nW
    * - Delay ratio (at most 1.0)
-     - 0.84
-     - 0.84
+     - 0.77
+     - 0.78
      -
    * - Energy ratio (at most 1.0)
-     - 0.39
-     - 0.39
+     - 0.42
+     - 0.42
      -
    * - Leakage ratio (at most 1.0)
-     - 0.37
-     - 0.37
+     - 0.38
+     - 0.38
      -
 
-In the library slice px_wld_2 spends most of the energy (1331 of 1421 fJ at tt, buffers
+In the library slice px_wld_2 spends most of the energy (1437 of 1526 fJ at tt, buffers
 included), because it switches WL and WL_B every cycle whether or not a bit changes. The kit
 latches spend theirs inside, on their own clock inverters. The mismatch samples ran at tt for the
 specification's row and at ss for the project's row bit_hold_mismatch_ss. The whole spec check, 102
@@ -761,7 +772,9 @@ other inputs where it is largest, and Z's is taken with the driver off. Leakage 
 every supply and input source in each legal state, and for the latch in each value it holds.
 The energy of an arc is that of the supplies over its edge, less leakage and the load's C·V²
 where the output rises. Both px_wld_2 outputs switch on one edge of A, so the energy of A is
-given on WL.
+given on WL. Every arc is taken with its own output loaded and any other output open. For
+px_wld_2 the tables hold under any load on the other output, because WL and WL_B each have a stage
+of their own (Liberty under both loads, under px_wld_2).
 
 A three-state enable starts from the other rail. The disable arc, which signoff does not
 simulate, follows the kit's sg13g2_einvn_2, whose disable times do not depend on the load. Z is
@@ -957,10 +970,10 @@ those of the faster characteriser. We budget 5 of CI's 60 minutes on two cores f
 characterisation.
 
 The characteriser's own figures are checked in ``tests/test_characterise.py`` at one point each.
-px_wld_2's A takes 3.49 fF at tt, inside a hand bracket of 2.34 fF (the gate overlaps and the
-wiring on A) to 5.00 fF (the same plus both channels at the full oxide capacitance of the kit's
-PSP model parameters). The delay from A to WL_B at 0.329 ns and 8 fF agrees within 1.3 % with a
-second run driven through sg13g2_buf_1 at the same 20 to 80 % slew. The setup of D at the
+px_wld_2's A takes 5.99 fF at tt, inside a hand bracket of 4.07 fF (the gate overlaps and the wiring on A) to 8.50 fF (the
+same plus both channels at the full oxide capacitance of the kit's PSP model parameters). The
+delay from A to WL_B at 0.329 ns and 8 fF agrees within 0.5 % with a second run driven through
+sg13g2_buf_1 at the same 20 to 80 % slew. The setup of D at the
 fastest slews is tried in a plain transient of two copies on a fixed 1 ps step, 3 ps later,
 where the bit must store the new value, and 3 ps earlier, where it must not. Three points of the
 control loop give the QB of a plain transient of each point alone within a tenth of the supply,
@@ -1042,20 +1055,20 @@ slew, its tables interpolated linearly to the same load.
      - tt
      - ss
    * - A to WL, rise / fall (ps)
-     - 95.5 / 100.4
-     - 131.9 / 138.4
+     - 107.1 / 113.3
+     - 148.7 / 157.2
    * - A to WL_B, rise / fall (ps)
-     - 105.2 / 88.1
-     - 142.7 / 118.0
+     - 92.2 / 79.1
+     - 123.1 / 103.7
    * - A capacitance (fF)
-     - 3.49
-     - 3.35
+     - 5.99
+     - 5.77
    * - Leakage, mean of states (pW)
-     - 199
-     - 1020
+     - 243
+     - 1239
 
-These A-to-WL entries are taken with WL_B open, and the cell with both outputs loaded is 48 to
-215 ps slower (Liberty under both loads, under px_wld_2).
+Each output's entries hold with any load on the other output, because each has its own stage
+from A (Liberty under both loads, under px_wld_2).
 
 .. list-table:: px_rdrv_1 against sg13g2_einvn_2 at 32 fF
    :header-rows: 1

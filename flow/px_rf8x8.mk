@@ -4,5 +4,5 @@ px_rf8x8_KIND = px
 px_rf8x8_WORDS = 8
 px_rf8x8_BITS = 8
 px_rf8x8_PLACEMENT = script
-px_rf8x8_UTILISATION = 0.90
-px_rf8x8_CORE_WIDTH_UM = 56.16
+px_rf8x8_UTILISATION = 0.91
+px_rf8x8_CORE_WIDTH_UM = 56.64

@@ -331,12 +331,13 @@ class Cell(Routes):
                              f"middle zone, {um(zone_low)} to {um(zone_high)}")
         return y
 
-    def poly_contact(self, column, half, track=None, level=None, beside=None):
+    def poly_contact(self, column, half, track=None, level=None, beside=None, next_to=None):
         """Gate contact on a column in a half's middle zone.
 
         track puts it on a Metal2 track with a poly stub from the column; level puts it at that
         routing level rather than on the track nearest the zone's centre; beside=COLUMN moves it
-        away from that column's poly until the two keep Gat.b.
+        away from that column's poly until the two keep Gat.b, and next_to=COLUMN puts it exactly
+        Gat.b from that column's poly, on this column's side.
         """
         zone_low, zone_high = self.middle_zone(half)
         c = self.r("Cnt.a")
@@ -356,6 +357,10 @@ class Cell(Routes):
             clear = self.gate_length() // 2 + self.r("Gat.b") + c // 2 + self.r("Cnt.d")
             other = self.columns[beside]
             x = max(x, other + clear) if other < x else min(x, other - clear)
+        if next_to is not None:
+            clear = self.gate_length() // 2 + self.r("Gat.b") + c // 2 + self.r("Cnt.d")
+            other = self.columns[next_to]
+            x = other + clear if other < x else other - clear
         # a pad beside the cell side moves in, so that a neighbour's poly keeps Gat.b from it
         inset = self.r("Gat.b") // 2 + c // 2 + self.r("Cnt.d")
         x = min(max(x, inset), self.width - inset)

@@ -305,6 +305,17 @@ def read_results(path=RESULTS):
     return runs, chosen
 
 
+def keep_others(path, runs, chosen):
+    """The committed rows of the kinds not searched, then the new ones, for a search of some kinds."""
+    searched = {run.kind for run in runs}
+    old_runs, old_chosen = read_results(path)
+    order = [kind for kind, _ in BLOCKS]
+
+    def merged(old, new):
+        return sorted([run for run in old if run.kind not in searched] + new, key=lambda run: order.index(run.kind))
+    return merged(old_runs, runs), merged(old_chosen, chosen)
+
+
 def chosen_run(chosen, kind):
     found = [run for run in chosen if run.kind == kind]
     if len(found) != 1:
@@ -392,6 +403,12 @@ def main(argv=None):
         print(f"utilisation: {error}", file=sys.stderr)
         return 1
 
+    if set(args.kinds) != {kind for kind, _ in BLOCKS}:
+        try:
+            runs, chosen = keep_others(args.results, runs, chosen)
+        except SearchError as error:
+            print(f"utilisation: {error}", file=sys.stderr)
+            return 1
     write_results(runs, chosen, args.results)
     for run in chosen:
         (Path(args.flow_dir) / f"{run.block}.mk").write_text(block_mk(run))

@@ -1,13 +1,11 @@
-"""px_wld_2's Liberty against transistors with both outputs loaded: the figures of
-benches/wld_liberty.sp, from its ngspice log, the corner's committed Liberty and one OpenSTA run.
+"""px_wld_2's Liberty against transistors with both outputs loaded, from the log of
+benches/wld_liberty.sp, the corner's committed Liberty and one OpenSTA run.
 
-The deck measures px_wld_2 at three index points of its delay tables, with the same load on WL
-and WL_B, and in px_rf8x8's read-enable stage. Each table point is held to the Liberty's entry at
-that point, and the stage to the delays that OpenSTA gives the same stage from the kit's Liberty
-and ours, with the input slew and wire capacitances that the deck prints. An error is the
-simulated delay less the Liberty's or STA's; it is allowed 5 % of the simulated delay or 2 ps,
-whichever is larger. excess is the worst ratio of error to allowance, and table_excess and
-stage_excess the worst of each part.
+The deck measures three index points of the delay tables with the same load on WL and WL_B, and
+px_rf8x8's read-enable stage, which OpenSTA times as well. An error, the simulated delay less the
+Liberty's or STA's, is allowed 5 % of the simulated delay or 2 ps, whichever is larger. excess is
+the worst ratio of error to allowance over the table points and the stage's WL, and
+stage_wl_b_excess that of the stage's WL_B.
 """
 
 import math
@@ -317,10 +315,22 @@ def measure(log, corner, folder, liberty=None, sta="sta"):
             figures[f"{name}_ps"] = simulated[(place, pin, edge)]
             figures[f"{name}_{source}_ps"] = reference
             figures[f"{name}_error_ps"] = simulated[(place, pin, edge)] - reference
-    table = worst({name: pair for name, pair in pairs.items() if not name.startswith(STAGE)})[1]
-    stage = worst({name: pair for name, pair in pairs.items() if name.startswith(STAGE)})[1]
-    figures.update(table_excess=table, stage_excess=stage, excess=max(table, stage))
+    figures.update(excesses(pairs))
     return figures
+
+
+def excesses(pairs):
+    """The worst ratios of {name: (simulated, reference)}: the table points', the stage's for each
+    output, and excess over the points and the stage's WL."""
+    table = worst({name: pair for name, pair in pairs.items() if not name.startswith(STAGE)})[1]
+    stage = {}
+    for pin in OUTPUTS:
+        names = [figure_name(STAGE, pin, edge) for edge in OUTPUTS[pin]]
+        if missing := [name for name in names if name not in pairs]:
+            raise MeasureError(f"no stage delay {', '.join(missing)}")
+        stage[pin] = worst({name: pairs[name] for name in names})[1]
+    return {"table_excess": table, "stage_wl_excess": stage["WL"], "stage_wl_b_excess": stage["WL_B"],
+            "excess": max(table, stage["WL"])}
 
 
 def main(argv=None):

@@ -226,4 +226,4 @@ def test_global_placement_places_nothing():
 
 def test_px_netlist_unchanged_by_kinds():
     assert array.verilog(8, 8) == array.verilog(8, 8, "px")
-    assert array.cell_area(8, 8) == pytest.approx(3035.5, abs=0.1)
+    assert array.cell_area(8, 8) == pytest.approx(3093.6, abs=0.1)

@@ -39,7 +39,7 @@ def project(tmp_path, px_core=None, kit_core=None, ties=(1, 1), targets=(90, 85)
         (report / "6_report.json").write_text(json.dumps({"finish__design__core__area": cores[kind]}))
         (block / "6_final.v").write_text(f"module {name} ();\n" + "  sg13g2_tiehi tie (.L_HI(tie_hi));\n" * tie
                                           + "  sg13g2_buf_1 input1 (.A(CLK), .X(net1));\nendmodule\n")
-    chosen = [Run("px_rf8x8", "px", "script", targets[0], 56.0, "clean", cores["px"], 3035.5, 232),
+    chosen = [Run("px_rf8x8", "px", "script", targets[0], 56.0, "clean", cores["px"], 3093.6, 232),
               Run("kit_rf8x8", "kit", kit_placement, targets[1], 70.0, "clean", cores["kit"], 3717.7, 250)]
     for kind, core in zip(utilisation.SMALLEST_FORMS, smallest):
         chosen.append(Run(array.design_name(8, 8, kind), kind, "global", 80, 60.0, "clean", core, 3000.0, 200))
@@ -64,10 +64,10 @@ def test_ratios(tmp_path, capsys):
 
 
 def test_ratio_against_hand_figure(tmp_path, capsys):
-    """3035.5 um2 of px cells at 90 % is 3372.8 um2; 3717.7 um2 of kit cells at 85 % is 4373.8 um2."""
+    """3093.6 um2 of px cells at 90 % is 3437.3 um2; 3717.7 um2 of kit cells at 85 % is 4373.8 um2."""
     assert array_area.main(["--root", str(project(tmp_path))]) == 0
     found, _ = figures(capsys)
-    assert found["ratio_to_kit"] == pytest.approx(3372.8 / 4373.8, abs=0.002)
+    assert found["ratio_to_kit"] == pytest.approx(3437.3 / 4373.8, abs=0.002)
 
 
 @pytest.mark.parametrize("order", [1, -1])

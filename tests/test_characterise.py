@@ -95,7 +95,7 @@ def test_pin_capacitance_against_a_hand_count(tmp_path, monkeypatch):
     monkeypatch.chdir(REPO)
     deck = job(WLD, ("cap", "A", 0), tmp_path)
     rise, fall = characterise.capacitance_pf(characterise.run_ngspice(tmp_path / "cap", deck), TT.vdd)
-    swings = {"VDD": 1, "VSS": 1, "WL_B": 2, "WL": 0}
+    swings = {"VDD": 1, "VSS": 1, "WL_B": 2, "nin": 2, "WL": 0}
     floor, ceiling = hand_count_ff(netlist("px_wld_2"), "A", swings)
     for figure in (rise * 1e3, fall * 1e3):
         assert floor < figure < ceiling, (floor, figure, ceiling)
@@ -153,8 +153,8 @@ def delay_at_slew(slews, delays, slew):
 def test_delay_against_a_kit_buffer(tmp_path, monkeypatch):
     # The table holds A to WL_B for a straight ramp; here A comes from sg13g2_buf_1, whose edge
     # has the same 20 to 80 % time but not the same shape, and carries the cell's own kickback,
-    # which the ideal source hides. At this slew the edge sits on about 80 fF, twenty times the
-    # cell's input, and the runs agree within 1.3 %. The 5 % bound leaves room for that and still
+    # which the ideal source hides. At this slew the edge sits on about 80 fF, thirteen times the
+    # cell's input, and the runs agree within 0.5 %. The 5 % bound leaves room for that and still
     # catches a ramp mistaken for a 10 to 90 % one, which moves this delay by 13 %.
     monkeypatch.chdir(REPO)
     arc = next(arc for arc in WLD.arcs if arc.output == "WL_B")

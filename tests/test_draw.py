@@ -15,16 +15,33 @@ def shapes(cell, name):
 
 
 def test_wld_outline(wld, frame):
-    assert wld.width == 4 * frame.site
+    assert wld.width == 5 * frame.site
     boundary = [s.bbox() for s in shapes(wld, "prBoundary.boundary")]
     assert boundary == [db.Box(0, 0, wld.width, frame.height)]
 
 
-def test_wld_bridge_crosses_vdd(wld, frame):
+def test_wld_input_crosses_vdd(wld, frame):
     assert len(wld.vdd_breaks) == 1
-    x = wld.columns["b"]
+    x = wld.columns["a"]
     poly = [s.bbox() for s in shapes(wld, "GatPoly.drawing")]
     assert any(b.left < x < b.right and b.bottom < frame.row < b.top for b in poly)
+
+
+def test_wld_inner_pad_keeps_gat_b_from_a(wld):
+    contact, net = wld.pads[("c", "top")]
+    pad_left = contact.left - wld.r("Cnt.d")
+    assert net == "nin"
+    assert pad_left - (wld.columns["a"] + wld.gate_length() // 2) == wld.r("Gat.b")
+
+
+@pytest.mark.parametrize("other, side", [(dbu(0.5), 1), (dbu(1.5), -1)])
+def test_pad_next_to_a_column_on_either_side(tmp_path, other, side):
+    cell = plan_cell(tmp_path)
+    cell.columns.update(g=dbu(1.0), o=other)
+    cell.column_net.update(g="A", o="B")
+    contact = cell.poly_contact("g", "bottom", next_to="o")
+    clear = cell.gate_length() // 2 + cell.r("Gat.b") + cell.r("Cnt.a") // 2 + cell.r("Cnt.d")
+    assert contact.center().x == other + side * clear
 
 
 def test_wld_labels(wld):

@@ -6,8 +6,7 @@ from plexbit.frame import dbu
 
 # pins that keep a single landing on the tracks; the router reaches them off the tracks too, which
 # the pin-access run counts
-SINGLE = {("px_rdrv_1", "RE"): "the supply straps of the tall stack close the tracks above and below",
-          ("px_wld_2", "A"): "the supply straps of the first stage close the tracks above and below"}
+SINGLE = {("px_rdrv_1", "RE"): "the supply straps of the tall stack close the tracks above and below"}
 
 
 def drawn(tmp_path, name, frame, change=None):

@@ -21,7 +21,7 @@ def test_reads_devices(tmp_path):
 
 def test_the_committed_driver():
     cell = spice.read("cells/px_wld_2.spice", "px_wld_2")
-    assert sorted(cell.devices) == ["XMN1", "XMN2", "XMP1", "XMP2"]
+    assert sorted(cell.devices) == ["XMN1", "XMN2", "XMN3", "XMP1", "XMP2", "XMP3"]
 
 
 @pytest.mark.parametrize("line, message", [

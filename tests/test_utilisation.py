@@ -230,6 +230,21 @@ def test_results_garbled_fails(tmp_path, change):
         utilisation.read_results(tmp_path / "u.csv")
 
 
+def test_search_of_one_kind_keeps_the_others(tmp_path):
+    kit = [run(85, True, core=3400.0), run(90, False)]
+    old_px = run(90, True, core=3300.0, kind="px", block="px_rf8x8")
+    utilisation.write_results(kit + [old_px], [kit[0], old_px], tmp_path / "u.csv")
+    new_px = run(88, True, core=3500.0, kind="px", block="px_rf8x8")
+    runs, chosen = utilisation.keep_others(tmp_path / "u.csv", [new_px], [new_px])
+    assert runs == [new_px] + kit and chosen == [new_px, kit[0]]
+
+
+def test_search_of_one_kind_without_committed_rows_fails(tmp_path):
+    new_px = run(88, True, kind="px", block="px_rf8x8")
+    with pytest.raises(SearchError, match="missing"):
+        utilisation.keep_others(tmp_path / "u.csv", [new_px], [new_px])
+
+
 def test_chosen_run_must_be_clean(tmp_path):
     runs = [run(90, False)]
     utilisation.write_results(runs, runs, tmp_path / "u.csv")

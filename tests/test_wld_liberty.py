@@ -45,6 +45,28 @@ def test_worst_is_the_largest_ratio_not_the_largest_error(order):
     assert worst == pytest.approx(1.5)
 
 
+def stage_pairs(wl_error, wl_b_error):
+    pairs = {f"p0_{pin.lower()}_{edge}": (100.0, 100.0) for pin, edge in wld_liberty.arcs()}
+    for pin, edge in wld_liberty.arcs():
+        error = wl_error if pin == "WL" else wl_b_error
+        pairs[f"stage_{pin.lower()}_{edge}"] = (100.0, 100.0 - error)
+    return pairs
+
+
+@pytest.mark.parametrize("wl_error, wl_b_error", [(5.1, 0.0), (0.0, 5.1)])
+def test_stage_wl_b_has_its_own_figure(wl_error, wl_b_error):
+    found = wld_liberty.excesses(stage_pairs(wl_error, wl_b_error))
+    assert found["stage_wl_excess"] == pytest.approx(wl_error / 5)
+    assert found["stage_wl_b_excess"] == pytest.approx(wl_b_error / 5)
+    assert found["excess"] == pytest.approx(wl_error / 5)
+
+
+def test_stage_without_an_output_fails():
+    pairs = {name: pair for name, pair in stage_pairs(0.0, 0.0).items() if not name.startswith("stage_wl_b")}
+    with pytest.raises(MeasureError, match="stage_wl_b"):
+        wld_liberty.excesses(pairs)
+
+
 def test_nothing_compared_fails():
     with pytest.raises(MeasureError):
         wld_liberty.worst({})
@@ -61,7 +83,8 @@ def test_case_log_shows_the_fault(tmp_path):
     for (pin, edge), delay in wld_liberty.read_sta(STA_OUT).items():
         assert figures[f"stage_{pin.lower()}_{edge}_sta_ps"] == pytest.approx(delay, rel=1e-6)
     assert figures["excess"] == pytest.approx(12.305, abs=0.001)
-    assert figures["excess"] == max(figures["table_excess"], figures["stage_excess"])
+    assert figures["excess"] == max(figures["table_excess"], figures["stage_wl_excess"])
+    assert figures["stage_wl_b_excess"] == pytest.approx(11.6 / (0.05 * 133.6), abs=0.01)
 
 
 def test_deck_prints_every_name_read():

@@ -14,8 +14,8 @@ module px_wld_2 (A, WL, WL_B);
   not (WL_B, A);
 
   specify
-    (A => WL) = (0.140471, 0.149577);
-    (A => WL_B) = (0.154542, 0.13783);
+    (A => WL) = (0.163624, 0.172976);
+    (A => WL_B) = (0.124827, 0.112186);
   endspecify
 endmodule
 `endcelldefine
