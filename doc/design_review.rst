@@ -323,12 +323,12 @@ last column gives the key of the row in ``signoff/pending`` that holds it.
        array, and the smallest kit array only in ``make array-utilisation``. The sizing check
        runs on px_rdrv_1. Every part that adds CI time measures it on two cores when it lands.
      - ``make bench-characterise`` took 2 min 9 s on two cores against 11 min 11 s before (library
-       document, Run time). A clean clone at commit ea5c0cb with an empty HOME passed ``.ci/run``
-       held to two cores in 23 min 21 s on 2026-12-20, with both array flows and their gate-level
-       runs: setup, drawing and extraction 52 s, characterisation 2 min 1 s, px_rf8x8 2 min 12 s,
-       kit_rf8x8 2 min 17 s, pytest 3 min 1 s, gate-level runs 2 s, pin access 3 s, ``signoff
-       run`` of the library 4 min 14 s and of the study 8 min 37 s (library document, CI run
-       time). The smallest kit array's forms are routed only by ``make
+       document, Run time). A clean clone at commit 57e9822 with an empty HOME passed ``.ci/run``
+       held to two cores in 23 min 40 s on 2026-12-21, with both array flows and their gate-level
+       runs: setup, drawing and extraction 1 min 0 s, characterisation 2 min 27 s, px_rf8x8 2 min
+       43 s, kit_rf8x8 2 min 30 s, pytest 2 min 38 s, gate-level runs 2 s, pin access 3 s,
+       ``signoff run`` of the library 4 min 16 s and of the study 8 min 1 s (library document, CI
+       run time). The smallest kit array's forms are routed only by ``make
        array-utilisation``, whose committed search took two runs on six cores (register file
        document, Utilisation search). The sizing check is not built yet and is pending as
        ``scope:loop:sizing``.

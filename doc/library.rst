@@ -988,52 +988,65 @@ CI run time
 
 CI must end within 60 minutes on two cores. The runs below are ``bash .ci/run`` on a clean clone in
 a fresh folder, with an empty HOME and a read-only copy of the shared folder beside it, held to two
-cores with ``taskset -c 0,1`` on 2026-12-20. Both passed, with SIGNOFF OPEN for the library (only
-array_area_vs_kit open, pending) and SIGNOFF PASS for the study. Commit abc0745 added the kit
-reference's flow and the gate-level runs, and ea5c0cb the study's corrected candidates and its
-stricter checks (770 and 875 tests passed). Each part's time is read from the clock at its first
-line of output.
+cores with ``taskset -c 0,1`` on 2026-12-20 and, for 57e9822, 2026-12-21. Each passed, with SIGNOFF
+OPEN for the library (array_area_vs_kit open, and at 57e9822 also wld_liberty_stage_wl_b, both
+pending) and SIGNOFF PASS for the study. Commit abc0745 added the kit reference's flow and the
+gate-level runs, ea5c0cb the study's corrected candidates and its stricter checks, and 57e9822 the
+five-site px_wld_2 and the wld_liberty bench (770, 875 and 922 tests passed). Each part's time is
+read from the clock at its first line of output.
 
 .. list-table:: CI on two cores
    :header-rows: 1
-   :widths: 56 22 22
+   :widths: 46 18 18 18
 
    * - Part
      - abc0745
      - ea5c0cb
+     - 57e9822
    * - setup, drawing and extraction of the cells and the study
      - 1 min 4 s
      - 52 s
+     - 1 min 0 s
    * - characterisation, tt and ss
      - 2 min 25 s
      - 2 min 1 s
+     - 2 min 27 s
    * - px_rf8x8 through the flow
      - 2 min 21 s
      - 2 min 12 s
+     - 2 min 43 s
    * - kit_rf8x8 through the flow
      - 2 min 15 s
      - 2 min 17 s
+     - 2 min 30 s
    * - unit tests (pytest)
      - 2 min 37 s
      - 3 min 1 s
+     - 2 min 38 s
    * - gate-level runs of both blocks, generated and routed
      - 3 s
      - 2 s
+     - 2 s
    * - array_area bench (``make array-area``)
+     - under 1 s
      - under 1 s
      - under 1 s
    * - pin access
      - 3 s
      - 3 s
+     - 3 s
    * - ``signoff run signoff/plexbit.toml``
      - 4 min 13 s
      - 4 min 14 s
+     - 4 min 16 s
    * - ``signoff run signoff/study.toml``
      - 7 min 51 s
      - 8 min 37 s
+     - 8 min 1 s
    * - whole run
      - 22 min 52 s
      - 23 min 21 s
+     - 23 min 40 s
 
 The study's sign-off took 5 min 22 s at commit 3e0eab6 and 7 min 51 s at abc0745 with no change to
 the study, so a part's time varies by minutes from one run to the next.
