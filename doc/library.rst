@@ -177,9 +177,9 @@ it drives only the second stage's gates and its own gates add to A's capacitance
 will take this over once the word slice rows can be measured.
 
 The figures below are from ``signoff sim signoff/plexbit.toml wld_load`` on 2026-12-21 at tt and
-ss (extracted netlists). The bench puts 12 fF on each output, which is lighter than an eight-bit
-word, and drives A from sg13g2_buf_1 behind a 100 ps source edge. The slew and skew rows are
-stretch rows of the project's own, with targets of a tenth of the 1.25 ns high phase at 400 MHz.
+ss (extracted netlists), with A driven from sg13g2_buf_1 behind a 100 ps source edge. The slew and
+skew rows are stretch rows of the project's own, with targets of a tenth of the 1.25 ns high phase
+at 400 MHz. The bench puts 12 fF on each output, which is lighter than an eight-bit word.
 
 .. list-table:: Results
    :header-rows: 1
