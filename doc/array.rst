@@ -276,7 +276,9 @@ of the two routed cores, so the script never makes a kit array look worse than t
 
 Every flow of the last search is committed in ``flow/utilisation.csv`` (block, placement, target,
 core width, result, core area, cell area and instances), with the chosen run of each block marked.
-The search also writes ``flow/NAME.mk`` for each block, which ``make array`` reads. CI routes
+The search also writes ``flow/NAME.mk`` for each block, which ``make array`` reads. A search of
+some blocks only (``python -m plexbit.utilisation --kinds px``) keeps the committed rows of the
+others. CI routes
 px_rf8x8 and kit_rf8x8 at these values. The forms of the smallest kit array are routed only by
 the search, because their row is a stretch row (D25). The search is run again whenever a cell's
 size changes, and the array_area bench fails when a routed core differs from the committed one.

@@ -306,7 +306,7 @@ def read_results(path=RESULTS):
 
 
 def keep_others(path, runs, chosen):
-    """The committed rows of the kinds not searched, then the new ones, for a search of some kinds."""
+    """For a search of some kinds, the committed rows of the others with the new ones, in block order."""
     searched = {run.kind for run in runs}
     old_runs, old_chosen = read_results(path)
     order = [kind for kind, _ in BLOCKS]
