@@ -84,15 +84,13 @@ def library_units(library, path):
     return count * NS[time[2]], names
 
 
-def middle(table, templates, where):
-    """The table's middle entry and the index point it stands at."""
+def table_axes(table, templates, where):
+    """[(variable, index values)] of a table, each index from the table or else from its template;
+    a scalar table has none."""
     name = text(table.args[0]) if table.args else "scalar"
     template = templates.get(name)
     if template is None and name != "scalar":
         raise SpecifyError(f"{where} uses the template {name}, which the Liberty does not define")
-    if "values" not in table:
-        raise SpecifyError(f"{where} has no values")
-
     axes = []
     for number in (1, 2, 3):
         variable = template.get(f"variable_{number}") if template else None
@@ -102,6 +100,14 @@ def middle(table, templates, where):
         if f"index_{number}" not in source:
             raise SpecifyError(f"{where} has no index_{number}")
         axes.append((text(variable), numbers(source[f"index_{number}"], where)))
+    return axes
+
+
+def middle(table, templates, where):
+    """The table's middle entry and the index point it stands at."""
+    axes = table_axes(table, templates, where)
+    if "values" not in table:
+        raise SpecifyError(f"{where} has no values")
     if len(axes) > 2:
         raise SpecifyError(f"{where} has three axes, which this writer does not read")
 

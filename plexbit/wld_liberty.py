@@ -20,7 +20,7 @@ from pathlib import Path
 from plexbit import kit
 from plexbit.characterise import CORNERS
 from plexbit.log import NUMBER, MeasureError, log_path, read_log, report, supply
-from plexbit.specify import SpecifyError, library_units, numbers, read_library, text
+from plexbit.specify import SpecifyError, library_units, numbers, read_library, table_axes, text
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -117,22 +117,13 @@ def load_unit_ff(library, path):
 
 
 def axes(table, templates, where):
-    """The table's slew and load indices, from the table or else from its template."""
-    name = text(table.args[0]) if table.args else None
-    template = templates.get(name)
-    if template is None:
-        raise MeasureError(f"{where} uses the template {name}, which the Liberty does not define")
-    found = {}
-    for number in (1, 2):
-        variable = text(template.get(f"variable_{number}", ""))
-        source = table if f"index_{number}" in table else template
-        if f"index_{number}" not in source:
-            raise MeasureError(f"{where} has no index_{number}")
-        found[variable] = numbers(source[f"index_{number}"], where)
-    if set(found) != {"input_net_transition", "total_output_net_capacitance"}:
-        raise MeasureError(f"{where} is not a table of input slew and output load: {', '.join(found)}")
-    first = text(template["variable_1"]) == "input_net_transition"
-    return found["input_net_transition"], found["total_output_net_capacitance"], first
+    """The table's slew and load indices, and whether slew is its first variable."""
+    found = table_axes(table, templates, where)
+    names = [variable for variable, _ in found]
+    if sorted(names) != ["input_net_transition", "total_output_net_capacitance"]:
+        raise MeasureError(f"{where} is not a table of input slew and output load: {', '.join(names)}")
+    index = dict(found)
+    return index["input_net_transition"], index["total_output_net_capacitance"], names[0] == "input_net_transition"
 
 
 def read_table(table, templates, time_ps, load_ff, where):
