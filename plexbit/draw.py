@@ -353,12 +353,11 @@ class Cell(Routes):
             on_track = round(centre / pitch) * pitch
             y = on_track if low <= on_track <= high else centre
         x = self.columns[column] if track is None else self.track(track)
+        clear = self.gate_length() // 2 + self.r("Gat.b") + c // 2 + self.r("Cnt.d")
         if beside is not None:
-            clear = self.gate_length() // 2 + self.r("Gat.b") + c // 2 + self.r("Cnt.d")
             other = self.columns[beside]
             x = max(x, other + clear) if other < x else min(x, other - clear)
         if next_to is not None:
-            clear = self.gate_length() // 2 + self.r("Gat.b") + c // 2 + self.r("Cnt.d")
             other = self.columns[next_to]
             x = other + clear if other < x else other - clear
         # a pad beside the cell side moves in, so that a neighbour's poly keeps Gat.b from it
