@@ -1055,9 +1055,9 @@ Timing
 ======
 
 The figures below are single entries of the committed Liberty files, at an input slew of
-96.6 ps and the load given, as written by ``make lib`` on 2026-12-20 with the time steps and
-constraint decks described under Characterisation. The kit's figures beside
-them come from the kit's own Liberty (typical 1.20 V 25 C, and slow 1.08 V 125 C) at the same
+96.6 ps and the load given, as written by ``make lib`` on 2026-12-20 (px_wld_2's on 2026-12-21)
+with the time steps and constraint decks described under Characterisation. The kit's figures
+beside them come from the kit's own Liberty (typical 1.20 V 25 C, and slow 1.08 V 125 C) at the same
 slew, its tables interpolated linearly to the same load.
 
 .. list-table:: px_wld_2 at 16 fF
